@@ -1,0 +1,24 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=IN}
+C {iopin.sym} -300 -160 0 0 {name=p2 lab=OUT}
+C {iopin.sym} -300 -120 0 0 {name=p3 lab=VCC}
+C {iopin.sym} -300 -80 0 0 {name=p4 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 420 -30 0 0 {name=lq1c lab=OUT}
+C {lab_pin.sym} 380 0 0 0 {name=lq1b lab=b1}
+C {lab_pin.sym} 420 30 0 0 {name=lq1e lab=e1}
+C {lab_pin.sym} 420 0 0 0 {name=lq1s lab=VSS}
+C {sg13g2_pr/rsil.sym} 500 100 0 0 {name=RE1 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 70 0 0 {name=lre1p lab=e1}
+C {lab_pin.sym} 500 130 0 0 {name=lre1m lab=VSS}
+C {sg13g2_pr/rsil.sym} 300 100 0 0 {name=RB1 w=1e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 70 0 0 {name=lrb1p lab=IN}
+C {lab_pin.sym} 300 130 0 0 {name=lrb1m lab=b1}
+C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CDEC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -100 270 0 0 {name=lcd1 lab=VCC}
+C {lab_pin.sym} -100 330 0 0 {name=lcd2 lab=VSS}
