@@ -20,7 +20,7 @@ def select(freq_hz, values, lo_hz, hi_hz):
         raise BandError("frequency data empty or not finite")
     low = lo_hz * (1 - EDGE)
     high = hi_hz * (1 + EDGE)
-    if freq.min() > low or freq.max() < high:
+    if freq.min() > lo_hz * (1 + EDGE) or freq.max() < hi_hz * (1 - EDGE):
         raise BandError(f"band {lo_hz / 1e9:g} to {hi_hz / 1e9:g} GHz is not inside the data "
                         f"({freq.min() / 1e9:g} to {freq.max() / 1e9:g} GHz)")
     inside = (freq >= low) & (freq <= high)

@@ -20,6 +20,8 @@ def _aliases(name):
     match = re.fullmatch(r"i\((.+)\)", name)
     if match:
         keys.add(match.group(1) + "#branch")
+        # ngspice names a let vector of current type i(name)
+        keys.add(match.group(1))
     match = re.fullmatch(r"(.+)#branch", name)
     if match:
         keys.add(f"i({match.group(1)})")
@@ -122,13 +124,6 @@ def _binary(blob, position, count, points, complex_data, source, plotname):
     return values.reshape(points, count).T.copy(), position + size
 
 
-def _number(token, complex_data):
-    if complex_data:
-        real, _, imaginary = token.partition(",")
-        return complex(float(real), float(imaginary))
-    return float(token)
-
-
 def _ascii(blob, position, count, points, complex_data, source, plotname):
     next_plot = blob.find(b"\nTitle:", position)
     end = len(blob) if next_plot < 0 else next_plot + 1
@@ -142,14 +137,19 @@ def _ascii(blob, position, count, points, complex_data, source, plotname):
         raise RawError(f"{source}: plot '{plotname}' has more values than its header says")
     if not text.endswith("\n"):
         raise RawError(f"{source}: plot '{plotname}' truncated in its last value")
-    values = np.empty((count, points), dtype=complex if complex_data else float)
+    table = np.array(tokens, dtype=object).reshape(points, per_point)
     try:
-        for point in range(points):
-            row = tokens[point * per_point:(point + 1) * per_point]
-            if int(row[0]) != point:
-                raise RawError(f"{source}: plot '{plotname}' point {point} out of order")
-            for number, token in enumerate(row[1:]):
-                values[number, point] = _number(token, complex_data)
+        if np.any(table[:, 0].astype(int) != np.arange(points)):
+            raise RawError(f"{source}: plot '{plotname}' has its points out of order")
+        cells = table[:, 1:].T
+        if complex_data:
+            pairs = [cell.split(",") for cell in cells.ravel()]
+            if any(len(pair) != 2 for pair in pairs):
+                raise ValueError("a complex value is not a pair")
+            pairs = np.array(pairs, dtype=float)
+            values = (pairs[:, 0] + 1j * pairs[:, 1]).reshape(count, points)
+        else:
+            values = cells.astype(float)
     except ValueError as error:
         raise RawError(f"{source}: plot '{plotname}' has a garbled value ({error})") from None
     return values, end

@@ -16,7 +16,7 @@ C {lab_pin.sym} 420 0 0 0 {name=lq1s lab=VSS}
 C {sg13g2_pr/rsil.sym} 500 100 0 0 {name=RE1 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 70 0 0 {name=lre1p lab=e1}
 C {lab_pin.sym} 500 130 0 0 {name=lre1m lab=VSS}
-C {sg13g2_pr/rsil.sym} 300 100 0 0 {name=RB1 w=1e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 100 0 0 {name=RB1 w=1e-6 l=2.1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 70 0 0 {name=lrb1p lab=IN}
 C {lab_pin.sym} 300 130 0 0 {name=lrb1m lab=b1}
 C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 820 0 0 0 {name=lq2s lab=VSS}
 C {sg13g2_pr/rsil.sym} 900 100 0 0 {name=RE2 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 70 0 0 {name=lre2p lab=e2}
 C {lab_pin.sym} 900 130 0 0 {name=lre2m lab=VSS}
-C {sg13g2_pr/rsil.sym} 700 100 0 0 {name=RB2 w=1e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 100 0 0 {name=RB2 w=1e-6 l=2.1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 70 0 0 {name=lrb2p lab=IN}
 C {lab_pin.sym} 700 130 0 0 {name=lrb2m lab=b2}
 C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 1220 0 0 0 {name=lq3s lab=VSS}
 C {sg13g2_pr/rsil.sym} 1300 100 0 0 {name=RE3 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 70 0 0 {name=lre3p lab=e3}
 C {lab_pin.sym} 1300 130 0 0 {name=lre3m lab=VSS}
-C {sg13g2_pr/rsil.sym} 1100 100 0 0 {name=RB3 w=1e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1100 100 0 0 {name=RB3 w=1e-6 l=2.1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 70 0 0 {name=lrb3p lab=IN}
 C {lab_pin.sym} 1100 130 0 0 {name=lrb3m lab=b3}
 C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 1620 0 0 0 {name=lq4s lab=VSS}
 C {sg13g2_pr/rsil.sym} 1700 100 0 0 {name=RE4 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 70 0 0 {name=lre4p lab=e4}
 C {lab_pin.sym} 1700 130 0 0 {name=lre4m lab=VSS}
-C {sg13g2_pr/rsil.sym} 1500 100 0 0 {name=RB4 w=1e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1500 100 0 0 {name=RB4 w=1e-6 l=2.1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 70 0 0 {name=lrb4p lab=IN}
 C {lab_pin.sym} 1500 130 0 0 {name=lrb4m lab=b4}
 C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CDEC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}

@@ -16,7 +16,7 @@ C {lab_pin.sym} 420 0 0 0 {name=lq1s lab=VSS}
 C {sg13g2_pr/rsil.sym} 500 100 0 0 {name=RE1 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 70 0 0 {name=lre1p lab=e1}
 C {lab_pin.sym} 500 130 0 0 {name=lre1m lab=VSS}
-C {sg13g2_pr/rsil.sym} 300 100 0 0 {name=RB1 w=1e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 100 0 0 {name=RB1 w=1e-6 l=16e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 70 0 0 {name=lrb1p lab=IN}
 C {lab_pin.sym} 300 130 0 0 {name=lrb1m lab=b1}
 C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
@@ -27,9 +27,10 @@ C {lab_pin.sym} 820 0 0 0 {name=lq2s lab=VSS}
 C {sg13g2_pr/rsil.sym} 900 100 0 0 {name=RE2 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 70 0 0 {name=lre2p lab=e2}
 C {lab_pin.sym} 900 130 0 0 {name=lre2m lab=VSS}
-C {sg13g2_pr/rsil.sym} 700 100 0 0 {name=RB2 w=1e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 100 0 0 {name=RB2 w=1e-6 l=16e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 70 0 0 {name=lrb2p lab=IN}
 C {lab_pin.sym} 700 130 0 0 {name=lrb2m lab=b2}
+T {same finger as Q1, RE1, RB1} 680 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 1220 -30 0 0 {name=lq3c lab=OUT}
 C {lab_pin.sym} 1180 0 0 0 {name=lq3b lab=b3}
@@ -38,9 +39,10 @@ C {lab_pin.sym} 1220 0 0 0 {name=lq3s lab=VSS}
 C {sg13g2_pr/rsil.sym} 1300 100 0 0 {name=RE3 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 70 0 0 {name=lre3p lab=e3}
 C {lab_pin.sym} 1300 130 0 0 {name=lre3m lab=VSS}
-C {sg13g2_pr/rsil.sym} 1100 100 0 0 {name=RB3 w=1e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1100 100 0 0 {name=RB3 w=1e-6 l=16e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 70 0 0 {name=lrb3p lab=IN}
 C {lab_pin.sym} 1100 130 0 0 {name=lrb3m lab=b3}
+T {same finger as Q1, RE1, RB1} 1080 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 1620 -30 0 0 {name=lq4c lab=OUT}
 C {lab_pin.sym} 1580 0 0 0 {name=lq4b lab=b4}
@@ -49,9 +51,10 @@ C {lab_pin.sym} 1620 0 0 0 {name=lq4s lab=VSS}
 C {sg13g2_pr/rsil.sym} 1700 100 0 0 {name=RE4 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 70 0 0 {name=lre4p lab=e4}
 C {lab_pin.sym} 1700 130 0 0 {name=lre4m lab=VSS}
-C {sg13g2_pr/rsil.sym} 1500 100 0 0 {name=RB4 w=1e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1500 100 0 0 {name=RB4 w=1e-6 l=16e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 70 0 0 {name=lrb4p lab=IN}
 C {lab_pin.sym} 1500 130 0 0 {name=lrb4m lab=b4}
+T {same finger as Q1, RE1, RB1} 1480 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2000 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 2020 -30 0 0 {name=lq5c lab=OUT}
 C {lab_pin.sym} 1980 0 0 0 {name=lq5b lab=b5}
@@ -60,9 +63,10 @@ C {lab_pin.sym} 2020 0 0 0 {name=lq5s lab=VSS}
 C {sg13g2_pr/rsil.sym} 2100 100 0 0 {name=RE5 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 70 0 0 {name=lre5p lab=e5}
 C {lab_pin.sym} 2100 130 0 0 {name=lre5m lab=VSS}
-C {sg13g2_pr/rsil.sym} 1900 100 0 0 {name=RB5 w=1e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1900 100 0 0 {name=RB5 w=1e-6 l=16e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 70 0 0 {name=lrb5p lab=IN}
 C {lab_pin.sym} 1900 130 0 0 {name=lrb5m lab=b5}
+T {same finger as Q1, RE1, RB1} 1880 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2400 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 2420 -30 0 0 {name=lq6c lab=OUT}
 C {lab_pin.sym} 2380 0 0 0 {name=lq6b lab=b6}
@@ -71,37 +75,30 @@ C {lab_pin.sym} 2420 0 0 0 {name=lq6s lab=VSS}
 C {sg13g2_pr/rsil.sym} 2500 100 0 0 {name=RE6 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 70 0 0 {name=lre6p lab=e6}
 C {lab_pin.sym} 2500 130 0 0 {name=lre6m lab=VSS}
-C {sg13g2_pr/rsil.sym} 2300 100 0 0 {name=RB6 w=1e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2300 100 0 0 {name=RB6 w=1e-6 l=16e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 70 0 0 {name=lrb6p lab=IN}
 C {lab_pin.sym} 2300 130 0 0 {name=lrb6m lab=b6}
-C {sg13g2_pr/npn13G2.sym} 2800 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 2820 -30 0 0 {name=lq7c lab=OUT}
-C {lab_pin.sym} 2780 0 0 0 {name=lq7b lab=b7}
-C {lab_pin.sym} 2820 30 0 0 {name=lq7e lab=e7}
-C {lab_pin.sym} 2820 0 0 0 {name=lq7s lab=VSS}
-C {sg13g2_pr/rsil.sym} 2900 100 0 0 {name=RE7 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 70 0 0 {name=lre7p lab=e7}
-C {lab_pin.sym} 2900 130 0 0 {name=lre7m lab=VSS}
-C {sg13g2_pr/rsil.sym} 2700 100 0 0 {name=RB7 w=1e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 70 0 0 {name=lrb7p lab=IN}
-C {lab_pin.sym} 2700 130 0 0 {name=lrb7m lab=b7}
-C {sg13g2_pr/npn13G2.sym} 3200 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 3220 -30 0 0 {name=lq8c lab=OUT}
-C {lab_pin.sym} 3180 0 0 0 {name=lq8b lab=b8}
-C {lab_pin.sym} 3220 30 0 0 {name=lq8e lab=e8}
-C {lab_pin.sym} 3220 0 0 0 {name=lq8s lab=VSS}
-C {sg13g2_pr/rsil.sym} 3300 100 0 0 {name=RE8 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3300 70 0 0 {name=lre8p lab=e8}
-C {lab_pin.sym} 3300 130 0 0 {name=lre8m lab=VSS}
-C {sg13g2_pr/rsil.sym} 3100 100 0 0 {name=RB8 w=1e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3100 70 0 0 {name=lrb8p lab=IN}
-C {lab_pin.sym} 3100 130 0 0 {name=lrb8m lab=b8}
+T {same finger as Q1, RE1, RB1} 2280 160 0 0 0.2 0.2 {}
+T {Q1 to Q6: 6 fingers of Nx=2 from the 60 GHz load-pull.
+They give 9.2 dBm of Psat at slow_hot into 19 ohm,
+well above the 6.3 dBm needed, and 8 fingers add only
+quiescent current. Nx=2 halves each finger's series
+resistance against Nx=1, which was knee-limited.} 380 -260 0 0 0.2 0.2 {}
+T {RE1: rsil 2 x 0.5 um, about 6 ohm of ballast,
+so the fingers share current as they heat.} 480 160 0 0 0.2 0.2 {}
+T {RB1: rsil 1 x 16 um, about 120 ohm a finger.
+Brings K above 1 at 60 GHz at fast_cold,
+where 16 ohm left the stage oscillating.} 260 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CDEC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 270 0 0 {name=lcd1 lab=VCC}
 C {lab_pin.sym} -100 330 0 0 {name=lcd2 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 300 0 0 {name=CWIN model=cparasitic C=10f spiceprefix=X}
+T {CDEC: 30 x 30 um, about 1.4 pF,
+2 ohm at 60 GHz on the local VCC.} -200 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 300 0 0 {name=CWIN model=cparasitic C=7.5f spiceprefix=X}
 C {lab_pin.sym} 100 270 0 0 {name=lcw1 lab=IN}
 C {lab_pin.sym} 100 330 0 0 {name=lcw2 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=CWOUT model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=CWOUT model=cparasitic C=7.5f spiceprefix=X}
 C {lab_pin.sym} 200 270 0 0 {name=lcw3 lab=OUT}
 C {lab_pin.sym} 200 330 0 0 {name=lcw4 lab=VSS}
+T {CWIN, CWOUT: wire load estimates of the base and
+collector bars, 1.25 fF a finger, until the cell is drawn.} 40 360 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ C {lab_pin.sym} 420 0 0 0 {name=lq1s lab=VSS}
 C {sg13g2_pr/rsil.sym} 500 100 0 0 {name=RE1 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 70 0 0 {name=lre1p lab=e1}
 C {lab_pin.sym} 500 130 0 0 {name=lre1m lab=VSS}
-C {sg13g2_pr/rsil.sym} 300 100 0 0 {name=RB1 w=1e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 100 0 0 {name=RB1 w=1e-6 l=9.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 70 0 0 {name=lrb1p lab=IN}
 C {lab_pin.sym} 300 130 0 0 {name=lrb1m lab=b1}
 C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CDEC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}

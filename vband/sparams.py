@@ -1,0 +1,59 @@
+import numpy as np
+import skrf
+
+from vband import raw
+from vband.band import worst
+
+BAND = (55e9, 65e9)
+STABILITY = (0.1e9, 120e9)
+F0 = 60e9
+
+
+class SparamError(Exception):
+    pass
+
+
+def network(path, z0=50.0):
+    # the sweep comes as several plots (log grid below 10 GHz, linear above), joined here
+    plots = [plot for plot in raw.read(path) if plot.has("s_1_1")]
+    if not plots:
+        raise raw.RawError(f"{path}: no plot holds vector 's_1_1'")
+    freq = np.concatenate([np.real(plot.get("frequency")) for plot in plots])
+    s = np.empty((len(freq), 2, 2), dtype=complex)
+    for row in (1, 2):
+        for column in (1, 2):
+            s[:, row - 1, column - 1] = np.concatenate([plot.get(f"s_{row}_{column}") for plot in plots])
+    if np.any(~np.isfinite(s)):
+        raise SparamError(f"{path}: S-parameters hold NaN or infinity")
+    if np.any(np.diff(freq) <= 0):
+        raise SparamError(f"{path}: frequencies do not rise")
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=z0)
+
+
+def mu(s):
+    s = np.asarray(s, dtype=complex)
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
+def db(s):
+    # a floor keeps a perfect match finite
+    return 20 * np.log10(np.maximum(np.abs(s), 1e-15))
+
+
+def figures(net):
+    freq = net.f
+    s = net.s
+    out = {}
+    out["s21_min_db"], out["f_s21_min_ghz"] = worst(freq, db(s[:, 1, 0]), *BAND, "min")
+    out["s11_max_db"], out["f_s11_max_ghz"] = worst(freq, db(s[:, 0, 0]), *BAND, "max")
+    out["s22_max_db"], out["f_s22_max_ghz"] = worst(freq, db(s[:, 1, 1]), *BAND, "max")
+    out["mu_min"], out["f_mu_min_ghz"] = worst(freq, mu(s), *STABILITY, "min")
+
+    s21 = db(s[:, 1, 0])
+    out["s21_60g_db"] = float(np.interp(F0, freq, s21))
+    for key in list(out):
+        if key.startswith("f_"):
+            out[key] /= 1e9
+    return out
