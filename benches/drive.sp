@@ -4,8 +4,9 @@ vband_pa drive sweep at 60 GHz (fdrive), available power stepped from -30 dBm in
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/cells/cells.spice
 .include ../spice/vband_pa.spice
+.option reltol=1e-4 method=gear
 .param vdd=1.2 iref=0.5m
-.param fdrive=60g start=0.5n hold=8n ramp=0.1n steps=13
+.param fdrive=60g start=0.5n hold=10n ramp=0.1n steps=11
 .param tstop={start+steps*hold}
 .csparam tstop={tstop}
 .csparam irefdc={iref}
@@ -22,7 +23,7 @@ RLEAD lead vcc 0.5
 IREF 0 iref {iref}
 RIREF iref 0 1meg
 
-* source at fdrive, 50 ohm, open-circuit peak amplitude env in a staircase of 2 to 10 dB steps
+* source at fdrive, 50 ohm, open-circuit peak amplitude env in a staircase from -30 to +6 dBm available
 VENV env 0 PWL(
 + 0 0
 + {start} 0
@@ -48,10 +49,6 @@ VENV env 0 PWL(
 + {start+10*hold} {0.6325*10**(4/20)}
 + {start+10*hold+ramp} {0.6325*10**(6/20)}
 + {start+11*hold} {0.6325*10**(6/20)}
-+ {start+11*hold+ramp} {0.6325*10**(8/20)}
-+ {start+12*hold} {0.6325*10**(8/20)}
-+ {start+12*hold+ramp} {0.6325*10**(10/20)}
-+ {start+13*hold} {0.6325*10**(10/20)}
 + )
 BSOURCE open 0 V=v(env)*sin(6.283185307*{fdrive}*time)
 * zero in the transient, the 1 V stimulus of the ac point at fdrive

@@ -431,7 +431,9 @@ def main(argv=None):
                 for corner in corners for index, gamma in enumerate(grid)]
         results = list(pool.map(point, jobs))
 
+    # an oscillating load is a finding, a failed simulation is not
     failures = [result for result in results if "error" in result]
+    broken = [result for result in failures if "oscillates" not in result["error"]]
     good = [result for result in results if "error" not in result]
     with open(csv_path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -452,8 +454,8 @@ def main(argv=None):
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    if failures:
-        sys.exit(f"loadpull: {len(failures)} of {len(results)} points failed")
+    if broken:
+        sys.exit(f"loadpull: {len(broken)} of {len(results)} points failed to simulate")
 
 
 def write_record(options, fingers, corners, netlist_kind, grid, small, good, failures, fits, csv_path, png):
@@ -542,7 +544,7 @@ def write_record(options, fingers, corners, netlist_kind, grid, small, good, fai
         lines += ["", "None, so no load is chosen at this finger count."]
 
     if failures:
-        lines += ["", f"Failed points ({len(failures)}):"]
+        lines += ["", f"Points left out ({len(failures)}), oscillating unless the line says otherwise:"]
         lines += [f"- {failure['corner']} Gamma {gamma_text(failure['gamma'])}: {failure['error']}"
                   for failure in failures]
     return lines

@@ -4,6 +4,7 @@ vband_pa quiescent power, supply and reference ramped up from zero
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/cells/cells.spice
 .include ../spice/vband_pa.spice
+.option reltol=1e-4 method=gear
 .param vdd=1.2 iref=0.5m
 
 XDUT rfin rfout vcc iref 0 vband_pa

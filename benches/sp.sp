@@ -4,6 +4,7 @@ vband_pa small-signal s-parameters from 0.1 to 120 GHz
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/cells/cells.spice
 .include ../spice/vband_pa.spice
+.option reltol=1e-4 method=gear
 .param vdd=1.2 iref=0.5m
 
 XDUT rfin rfout vcc iref 0 vband_pa
@@ -28,5 +29,13 @@ write sp.raw s_1_1 s_1_2 s_2_1 s_2_2
 set appendwrite
 sp lin 440 10.25g 120g
 write sp.raw s_1_1 s_1_2 s_2_1 s_2_2
+
+* stage voltage gains at 60 GHz, base to collector, port 1 driven
+alter VPORT2 acmag=0
+ac lin 1 60g 60g
+let gv_pre_db = db(v(xdut.c1)/v(xdut.b1))
+let gv_drv_db = db(v(xdut.c2)/v(xdut.b2))
+let gv_out_db = db(v(xdut.c3)/v(xdut.b3))
+print gv_pre_db gv_drv_db gv_out_db
 .endc
 .end

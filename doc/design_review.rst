@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work started, by reviewers who took
+no part in it and worked each case by hand from the npn13G2 card. The table keeps every finding,
+the fix taken into the architecture, and the test or run that shows whether the fix holds. The
+state column says what has been run so far, and on which netlist. Every figure in it comes from
+the schematic netlist (xschem cells, SPICE networks) unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 24 24 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - DR-1
+     - serious
+     - 8 to 10 single-emitter fingers into 55 ohm are knee-limited to 3.1 to 4.7 dBm at
+       slow_hot, and more fingers at 55 ohm reach 2.0 V of peak VCE at fast_cold.
+     - A finger is npn13G2 Nx=2 with its own rsil ballast. The output stage has 6 to 8 fingers
+       into 25 to 40 ohm, its load chosen from load-pull contours.
+     - ``make loadpull FINGERS=3``, ``6`` and ``8`` (records in ``runs/``), and the drive bench
+       printing Psat, peak VCE and each emitter's peak current.
+     - Open. Load-pull run at 3, 6 and 8 fingers. No load meets 1.9 V of peak VCE at fast_cold,
+       so 6 fingers and 19.4 ohm are a provisional choice (``runs/loadpull_choice.txt``).
+       Row ``vce_peak`` is pending.
+   * - DR-2
+     - serious
+     - slow_hot costs 2 to 3 dB a stage and the capacitor spread moves the networks' centre, so
+       S21 at 65 GHz falls to 9.6 to 12 dB.
+     - Budget of 24 dB at typical, networks centred and widened for the spread, flatness tuned at
+       slow_hot and fast_cold.
+     - sp at slow_hot, slow_cold and fast_cold with stage gains (``runs/sp_corners.txt``), locked
+       rows ``s21`` and ``function`` at every corner.
+     - Open. The case holds: S21 at slow_hot is short of 12 dB. Rows ``s21`` and ``function``
+       are pending with their figures.
+   * - DR-3
+     - serious
+     - One VBn for ballasted and bare stages runs bare fingers at up to twice their current, and a
+       ratio set by degeneration drifts by -15 to +20 % over temperature.
+     - The same finger and ballast in every stage and in the reference. Other densities come from
+       follower density ratios.
+     - Bias bench at all four corners with the project's rows ``bias_pre``, ``bias_drv``,
+       ``bias_out`` (within 10 % of 1.2 mA). Crossings and 20 mismatch samples not run yet.
+     - Met at the four corners (at most 6.3 %, ``runs/bias_*.txt``). Mismatch open.
+   * - DR-4
+     - serious
+     - With the VBn decouplers on the reference loop's output, the loop crosses near 2 GHz with
+       20 to 35 degrees of margin.
+     - The reference follower drives only the reference base. The stage followers and decouplers
+       hang outside the loop, and 2.4 pF on the 2 VBE node is the dominant pole.
+     - Locked row ``bias_loop`` at every corner, and the IREF and VCC step transient
+       (``runs/bias_step_tt.txt``).
+     - Met: 60 degrees or more at every corner.
+   * - DR-5
+     - serious
+     - A damping resistor in series with a cold-end capacitor drops the base inductor's Q from 15
+       to 4 and costs about 4.5 dB of S21.
+     - An undamped cap_cmim at every cold end, damping in a separate rppd and cap_cmim branch.
+     - Bench ``coldend``: each cold end's impedance over the band and the VCC peak near the lead
+       resonance.
+     - Cold ends are 0.17 ohm (VCC) and 0.70 ohm (VB1 to VB3) at tt. The VCC node peaks at
+       25 ohm near 1.7 GHz, which the damping branches do not yet hold down.
+   * - DR-6
+     - serious
+     - ind_q15 as L in series with wL/15 keeps 2.5 to 5.7 ohm at DC, about 70 mV off a collector.
+     - DC resistance of the metal (0.5 ohm per 100 pH) and a skin branch that sets Q = 15 at
+       60 GHz, Q rising above.
+     - ``tests/test_ind_q15.py`` from an AC run: Q at 60 GHz within 15 +/- 0.5, Q at 120 GHz at
+       least 15, DC resistance as estimated.
+     - Met.
+   * - DR-7
+     - serious
+     - Two 10-cycle windows see 3.4 % of a 4.9 ns thermal tail, and a failed measure reads as
+       settled.
+     - One transient from the converged operating point, windows at least 2.5 ns apart on Pout
+       and supply current, any failed measure or a sweep short of 6 dB fails the run.
+     - ``tests/test_settle.py`` and ``tests/test_drive.py`` (a 1 dB tail of 4.9 ns judged
+       unsettled, a missing window fails). The long-hold rerun is not built yet.
+     - Met for the settle rule. Long-hold make target open.
+   * - DR-8
+     - serious
+     - Sections fitted between their real networks count two networks twice, or drive a 300 ohm
+       port from 50 ohm, so model_gain fails.
+     - Each network in exactly one section, each stage run through a passive network with the
+       previous section's output impedance.
+     - Model bench prints the sum of section gains; rows ``model_gain`` and ``model_psat``.
+     - Open: the envelope model is not built yet.
+   * - DR-9
+     - serious
+     - With the whole sweep run twice per corner, the critical path is 29 to 43 min, not 12.
+     - Budget by critical path, the whole sweep inside the model bench at tt only, faults aimed at
+       short benches.
+     - ``.ci/run`` timed on a clean clone, each step's wall time recorded in ``runs/ci_timing.txt``.
+     - Recorded for this cut. The faults and the model bench are not built yet.
+   * - DR-10
+     - minor
+     - The reference HBT's VCE of 1.57 to 1.75 V is above the card's 1.6 V.
+     - An rppd between the 2 VBE node and the reference collector.
+     - Bias bench prints the largest DC VCE of any bias HBT; project row ``bias_vce``.
+     - Met: 1.21 V at most (fast_cold).
+   * - DR-11
+     - minor
+     - The followers run with their base-collector junction forward biased by up to 0.72 V,
+       outside the card's fitted range.
+     - None within the topology. The extrapolation is stated.
+     - Bias bench prints each follower's current gain and base-collector voltage.
+     - Printed at every corner: 0.36 to 0.63 V, current gain 289 to 2786.
+   * - DR-12
+     - minor
+     - Drawn stages had no VCC port for their own decoupling, and an sp grid of 20 points a decade
+       can step over a lead resonance.
+     - Stage cells have VCC. The sp grid is 100 points a decade up to 10 GHz.
+     - LVS of the drawn cells with VCC (not drawn yet), ``mu_min`` on the dense grid.
+     - Grid in place. LVS open.
+   * - DR-13
+     - minor
+     - A stage input near 7 - j30 ohm costs 1.1 dB to resonate, above the 1.0 dB budget of
+       match_in.
+     - Network losses budgeted at 1.1, 1.4, 1.4 and 0.8 dB.
+     - A network bench printing each network's loss between its real impedances.
+     - Open: not built yet.
+   * - DR-14
+     - minor
+     - A model error printed with its sign passes a 1 dB maximum when the model is 3 dB low.
+     - Print the absolute error.
+     - ``tests/test_compare.py`` feeds -3 and +3 dB, and both must fail.
+     - Test in place. The model is not built yet.
+   * - DR-15
+     - minor
+     - A memoryless 60 GHz model is flat while the amplifier droops 2 dB at the band edges.
+     - Band-wide records add the corner's S21 as a linear filter.
+     - Model against transistors at 55 and 65 GHz at tt.
+     - Open: the model is not built yet.
+   * - SR-1
+     - serious
+     - Peak VCE was held only at 60 GHz. A collector load that peaks near a band edge can swing
+       further there (a driver at 9.5 mA into 80 ohm reaches 2.02 V at 64 GHz, fast_cold).
+     - The drive bench takes its frequency as a parameter, and a project row holds the peak VCE
+       of every HBT at 55 and 65 GHz.
+     - Project row ``vce_peak_band`` (drive bench at 55 and 65 GHz, fast_cold).
+     - Open: the row is pending with its figures.

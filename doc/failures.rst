@@ -1,0 +1,106 @@
+Design failures
+===============
+
+Each note gives the symptom, its cause and the fix. Figures come from the schematic netlist.
+
+Collectors at 0 V in the first whole-amplifier run
+--------------------------------------------------
+Symptom: S21 of -41 dB at 60 GHz and no supply current at tt.
+Cause: the collector feed inductors of match_12, match_23 and match_out ended on an inner cold-end node
+that nothing joined to the VCC port.
+Fix: each feed inductor's cold end is the network's VCC port, with its undamped cap_cmim and damping
+branch on that node.
+
+Gain peak below the band from the first interstage tuning
+---------------------------------------------------------
+Symptom: 37 dB of S21 at 45 GHz against 25 dB at 60 GHz, and mu of 0.35 at 40 GHz (tt).
+Cause: the objective held only the band, so the networks traded flatness in band for a peak outside it.
+Fix: the objective also holds mu from 0.1 to 120 GHz at four corners and the gain outside 50 to 70 GHz
+below the gain in band.
+
+Fixed-voltage bias in the tuning fixture
+----------------------------------------
+Symptom: S11 of -0.3 dB and S21 of 30 dB at fast_cold while tt looked matched.
+Cause: the fixture held each VBn at the 0.858 V that gives 1.2 mA at 27 C, which leaves the stages nearly
+off at -40 C with bcs models.
+Fix: tuning runs with the bias cell itself, which holds the finger current over temperature.
+
+Stage currents spread up to 11.5 % at slow_hot
+----------------------------------------------
+Symptom: the three stage followers set different stage currents at slow_hot.
+Cause: the base currents that each follower carries depend on the HBT current gain, so followers of one
+size with loads of 1, 4 and 6 fingers drop different voltages.
+Fix: each stage follower has one emitter per stage finger, and a 1.4 kohm rppd between the reference
+follower and the reference base tracks the same base-current drop.
+
+Bias loop phase margin of 41.6 degrees
+--------------------------------------
+Symptom: bias_loop gave 41.6 degrees with 0.6 pF on the 2 VBE node.
+Cause: the 1.4 kohm resistor at the reference base adds a pole inside the loop.
+Fix: 2.4 pF on the 2 VBE node, which gives 60 degrees or more at every corner.
+
+Output stage oscillating in load-pull
+-------------------------------------
+Symptom: with a 16 ohm base resistor a finger, the stage oscillated near 38 GHz at many loads at tt, and
+with 78 ohm nearly every load oscillated at fast_cold.
+Cause: K of the stage was about 0.6 at 60 GHz (0.86 at fast_cold with 78 ohm).
+Fix: 120 ohm a finger (rsil 1 x 16 um), which gives K of about 1.1 at fast_cold. It costs about 4.5 dB of
+stage gain at every corner, which is the main cause of the S21 shortfall at slow_hot.
+
+Divide-by-two in the load-pull testbench
+----------------------------------------
+Symptom: at Gamma = -0.3 and tt, output power collapsed while the supply current jumped.
+Cause: lossless tuners let the driven stage divide by two.
+Fix: a 50 ohm trap at 30 GHz at the stage input stands for the driver's output conductance. The load-pull
+records state it, and stability at f0/2 is left to the amplifier's testbenches.
+
+Oscillation at 21 GHz after the output stage changed
+----------------------------------------------------
+Symptom: mu of 0.83 at 22 GHz and a 21 GHz oscillation in the drive testbench, with 31.5 mA of idle
+supply current.
+Cause: the networks had been tuned around the 8-finger output stage with 24 ohm base resistors, and the
+6-finger stage with 120 ohm presents other impedances to match_23 and match_out.
+Fix: all networks retuned in the specified order around the chosen stage and load.
+
+Oscillation at 17 GHz with mu above 1 everywhere
+------------------------------------------------
+Symptom: the drive testbench at tt found its first step unsettled (Pout moved 2.8 dB between windows) and
+the supply current rose from 14.5 to 19.9 mA within 3 ns, with 1.3 V of 17 GHz swing on the output
+collectors. The sp testbench gave mu of at least 1.02 over 0.1 to 120 GHz at every corner.
+Cause: a loop around the driver, whose base sees the 641 pH feed inductor and whose collector sees
+match_23, oscillates inside the amplifier. Mu is built from the port S-parameters, so it does not show an
+inner loop.
+Fix: a 100 ohm rppd with 1 pF (cap_cmim) from the driver base to ground in match_12, which costs about
+1 dB of S21. The kick testbench (project rows ``kick_c3`` and ``kick_c2``) now holds the ringing after a
+20 ps current kick: the ratio of late to early ringing is 0.003 at tt, against 0.96 without the branch.
+
+Pre-driver overdriven past the end of the sweep
+-----------------------------------------------
+Symptom: 2.15 V of peak VCE and 19 mA of peak emitter current on the pre-driver at tt.
+Cause: the staircase went on to +10 dBm available, 11 dB past the 6 dB compression point at tt, and the
+figures were taken over the whole run.
+Fix: the sweep ends at the first step compressed by 6 dB, and every figure is taken up to the end of that
+step. The staircase now stops at +6 dBm, enough for 6 dB of compression at slow_hot (reached at +2 dBm).
+
+Measures failing on their second print
+--------------------------------------
+Symptom: pdc_mw read "failed" in the quiescent testbench although its inputs were measured.
+Cause: a ``run`` in the control block ran the transient a second time, after which the ``param`` measures
+could no longer see the deck's parameters.
+Fix: the deck leaves the run to batch mode and keeps only ``set num_threads=1`` in its control block.
+
+Transient stall at fast_cold and 55 GHz
+---------------------------------------
+Symptom: "Timestep too small" at 96.6 ns in the reference follower of the bias cell, in the drive sweep at
+fast_cold and 55 GHz.
+Cause: the last step (+10 dBm available) drove the stages far past compression and the reference
+follower's current towards zero, where its self-heating model stalls.
+Fix: the staircase stops at +6 dBm, which still reaches 6 dB of compression at every corner.
+
+DC loop gain of the bias loop
+-----------------------------
+Symptom: bias_loop prints a DC loop gain of about 52 dB with a phase of -180 degrees.
+Cause: ngspice's small-signal model of HBT self-heating has the wrong sign below about 30 MHz (-36 uS in
+AC against +45 uS from a DC sweep). The phase margin moves by only 0.3 degrees with self-heating off.
+Fix: none yet. The DC loop gain is printed but is not a figure of any row, and the records say it is not
+trustworthy.
