@@ -27,7 +27,8 @@ the schematic netlist (xschem cells, SPICE networks) unless it says otherwise.
        printing Psat, peak VCE and each emitter's peak current.
      - Open. Load-pull run at 3, 6 and 8 fingers. No load meets 1.9 V of peak VCE at fast_cold,
        so 6 fingers and 19.4 ohm are a provisional choice (``runs/loadpull_choice.txt``).
-       Row ``vce_peak`` is pending.
+       Row ``vce_peak`` is pending. The drive testbench gives up to 9.9 mA of peak emitter current
+       a finger at tt (about 5 mA an emitter), above the 2.5 mA an emitter of the budget.
    * - DR-2
      - serious
      - slow_hot costs 2 to 3 dB a stage and the capacitor spread moves the networks' centre, so
@@ -63,8 +64,9 @@ the schematic netlist (xschem cells, SPICE networks) unless it says otherwise.
      - An undamped cap_cmim at every cold end, damping in a separate rppd and cap_cmim branch.
      - Bench ``coldend``: each cold end's impedance over the band and the VCC peak near the lead
        resonance.
-     - Cold ends are 0.17 ohm (VCC) and 0.70 ohm (VB1 to VB3) at tt. The VCC node peaks at
-       25 ohm near 1.7 GHz, which the damping branches do not yet hold down.
+     - Met: project rows ``coldend_vcc`` and ``coldend_vb1`` to ``coldend_vb3`` hold each cold end
+       to 2 ohm, and it is 0.26 ohm or less (VCC) and 0.77 ohm or less (VB1 to VB3) at every corner.
+       The VCC node peaks at 7.7 ohm near 1.45 GHz at tt (``runs/coldend.txt``).
    * - DR-6
      - serious
      - ind_q15 as L in series with wL/15 keeps 2.5 to 5.7 ohm at DC, about 70 mV off a collector.

@@ -74,6 +74,15 @@ Fix: a 100 ohm rppd with 1 pF (cap_cmim) from the driver base to ground in match
 1 dB of S21. The kick testbench (project rows ``kick_c3`` and ``kick_c2``) now holds the ringing after a
 20 ps current kick: the ratio of late to early ringing is 0.003 at tt, against 0.96 without the branch.
 
+Supply lead resonance of 25 ohm
+-------------------------------
+Symptom: the coldend testbench found the VCC node peaking at 25.3 ohm near 1.74 GHz at tt, and the kick
+testbench left 1 mV of slow ringing on every collector.
+Cause: each damping branch (10 ohm and 2.4 pF) was about the size of the undamped cold-end capacitor beside
+it, so at the lead resonance most of the current bypassed the resistor.
+Fix: 14 ohm and 7.4 pF in each of the three VCC damping branches, which holds the peak to 7.7 ohm and the
+slow ringing to a few microvolts.
+
 Pre-driver overdriven past the end of the sweep
 -----------------------------------------------
 Symptom: 2.15 V of peak VCE and 19 mA of peak emitter current on the pre-driver at tt.

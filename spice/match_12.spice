@@ -1,15 +1,20 @@
 * match_12: pre-driver collector to driver base, shunt l, series c, shunt l
+* sizes from the load-pull choice and the matching steps, tuned in that order
 .subckt match_12 A B VCC VB2 VSS lcollector=123p cseries=5.58u lbase=790p
 * collector feed, resonates the pre-driver output
 XLCOLLECTOR A VCC ind_q15 l={lcollector}
+* cold end, 2.2 pF, under 2 ohm over the band at 0.9 cap
 XCCOLDC VCC VSS cap_cmim w=38u l=38u
-XRDAMPC VCC dampc VSS rppd w=20u l=0.5u m=1 b=0
-XCDAMPC dampc VSS cap_cmim w=40u l=40u
+* lead damping, 14 ohm and 7.4 pF
+XRDAMPC VCC dampc VSS rppd w=14u l=0.5u m=1 b=0
+XCDAMPC dampc VSS cap_cmim w=70u l=70u
 * series coupling
 XCSERIES A B cap_cmim w={cseries} l={cseries}
 * base feed from vb2
 XLBASE B VB2 ind_q15 l={lbase}
+* cold end, 2.2 pF
 XCCOLDB VB2 VSS cap_cmim w=38u l=38u
+* follower damping, 10 ohm and 2.4 pF
 XRDAMPB VB2 dampb VSS rppd w=20u l=0.5u m=1 b=0
 XCDAMPB dampb VSS cap_cmim w=40u l=40u
 * damping of the driver base below the band, 100 ohm and 1 pF

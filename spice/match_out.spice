@@ -1,10 +1,13 @@
 * match_out: output collector to 50 ohm, shunt l, series c, shunt l
+* sizes from the load-pull choice and the matching steps, tuned in that order
 .subckt match_out A RFOUT VCC VSS lcollector=411p cseries=8.53u lshunt=115p
 * collector feed, resonates the output capacitance
 XLCOLLECTOR A VCC ind_q15 l={lcollector}
+* cold end, 2.2 pF, under 2 ohm over the band at 0.9 cap
 XCCOLD VCC VSS cap_cmim w=38u l=38u
-XRDAMP VCC damp VSS rppd w=20u l=0.5u m=1 b=0
-XCDAMP damp VSS cap_cmim w=40u l=40u
+* lead damping, 14 ohm and 7.4 pF
+XRDAMP VCC damp VSS rppd w=14u l=0.5u m=1 b=0
+XCDAMP damp VSS cap_cmim w=70u l=70u
 * series dc block
 XCSERIES A RFOUT cap_cmim w={cseries} l={cseries}
 * shunt l to ground, brings 50 ohm down to the load-pull optimum

@@ -61,3 +61,8 @@ C {lab_pin.sym} 100 330 0 0 {name=lcw2 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=CWOUT model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 200 270 0 0 {name=lcw3 lab=OUT}
 C {lab_pin.sym} 200 330 0 0 {name=lcw4 lab=VSS}
+T {Q1 to Q4: four Nx=2 fingers at 1.2 mA each, the stage between 1 and 6 fingers} 360 -90 0 0 0.2 0.2 {}
+T {RE1 to RE4: rsil 2 x 0.5 um, about 6 ohm of ballast a finger} 460 160 0 0 0.2 0.2 {}
+T {RB1 to RB4: rsil 1 x 2.1 um, about 24 ohm a finger; the damping at the base in match_12 does the rest} 260 160 0 0 0.2 0.2 {}
+T {CDEC: 20 x 20 um, about 0.6 pF of local VCC decoupling} -140 360 0 0 0.2 0.2 {}
+T {CWIN, CWOUT: 6 fF wire load estimates of the base and collector bars until the cell is drawn} 60 360 0 0 0.2 0.2 {}

@@ -22,3 +22,7 @@ C {lab_pin.sym} 300 130 0 0 {name=lrb1m lab=b1}
 C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CDEC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 270 0 0 {name=lcd1 lab=VCC}
 C {lab_pin.sym} -100 330 0 0 {name=lcd2 lab=VSS}
+T {Q1: one Nx=2 finger at 1.2 mA, the same finger as every stage; 1 finger drives the 4-finger driver} 360 -90 0 0 0.2 0.2 {}
+T {RE1: rsil 2 x 0.5 um, about 6 ohm of ballast} 460 160 0 0 0.2 0.2 {}
+T {RB1: rsil 1 x 9.5 um, about 75 ohm, holds the pre-driver stable with match_in and match_12} 260 160 0 0 0.2 0.2 {}
+T {CDEC: 20 x 20 um, about 0.6 pF of local VCC decoupling} -140 360 0 0 0.2 0.2 {}
