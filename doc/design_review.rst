@@ -145,4 +145,5 @@ the schematic netlist (xschem cells, SPICE networks) unless it says otherwise.
      - The drive bench takes its frequency as a parameter, and a project row holds the peak VCE
        of every HBT at 55 and 65 GHz.
      - Project row ``vce_peak_band`` (drive bench at 55 and 65 GHz, fast_cold).
-     - Open: the row is pending with its figures.
+     - Met on the schematic with little room: 1.99 V at 55 GHz and 1.99 V at 65 GHz. At 60 GHz the
+       locked row ``vce_peak`` is missed at fast_cold (2.02 V) and stays pending.

@@ -33,24 +33,27 @@ it must come from a source with at least 2.1 V of compliance (the SoC's 3.3 V I/
 
 The amplifier is a first cut on the schematic netlist: xschem leaf cells and SPICE networks, with estimated
 wire loads on the nets that the core will draw. Nothing is drawn or extracted yet, and the envelope model is
-not built. The figures come from `signoff run signoff/vband_pa.toml` on the schematic netlist, with the
-corner named in each column. Rows that are not met stand in `signoff/pending` with their reasons.
+not built. The figures come from `signoff run signoff/vband_pa.toml`, run by `.ci/run` on a clean clone, on the
+schematic netlist at the corner named in each column. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| S21 least, 55 to 65 GHz (sp) | at least 12 dB | 18.6 dB | 8.5 dB (missed) | 16.6 dB | 29.0 dB |
-| S11 greatest, 55 to 65 GHz (sp) | at most -7 dB | -15.9 dB | -12.0 dB | -17.4 dB | -7.9 dB |
-| S22 greatest, 55 to 65 GHz (sp) | at most -6 dB | -10.6 dB | -10.0 dB | -6.5 dB | -7.0 dB |
+| S21 least, 55 to 65 GHz (sp) | at least 12 dB | 18.7 dB | 8.6 dB (missed) | 16.8 dB | 29.1 dB |
+| S11 greatest, 55 to 65 GHz (sp) | at most -7 dB | -15.9 dB | -12.0 dB | -17.6 dB | -7.8 dB |
+| S22 greatest, 55 to 65 GHz (sp) | at most -6 dB | -10.8 dB | -10.2 dB | -6.5 dB | -7.0 dB |
 | Rollett mu least, 0.1 to 120 GHz (sp) | at least 1 | 1.02 | 1.02 | 1.02 | 1.02 |
-| Transient gain at 60 GHz, small drive (drive) | at least 12 dB | 20.6 dB | 10.5 dB (missed) | 19.9 dB | 31.1 dB |
+| Transient gain at 60 GHz, small drive (drive) | at least 12 dB | 20.6 dB | 10.5 dB (missed) | 19.9 dB | 31.2 dB |
 | Saturated output power at 60 GHz (drive) | at least 5 dBm at tt | 9.1 dBm | 5.3 dBm | 8.1 dBm | 10.9 dBm |
-| Peak PAE at 60 GHz (drive) | at least 10 % at tt | 16.1 % | 7.2 % | 15.1 % | 19.2 % |
-| Peak VCE of any HBT up to 6 dB compression (drive) | at most 2.0 V | 1.90 V | 1.77 V | 1.74 V | 2.04 V (missed) |
+| Peak PAE at 60 GHz (drive) | at least 10 % at tt | 16.1 % | 7.3 % | 15.1 % | 19.2 % |
+| Peak VCE of any HBT up to 6 dB compression (drive) | at most 2.0 V | 1.90 V | 1.77 V | 1.74 V | 2.02 V (missed) |
 | Quiescent DC power (quiescent) | at most 40 mW at tt | 17.9 mW | | | |
 | Bias loop phase margin (bias_loop) | at least 45 deg | 66 deg | 71 deg | 60 deg | 61 deg |
 
-Over 10 mismatch samples at tt the least S21 is 17.7 dB, and over 20 samples the quiescent power is at most
-21.4 mW. Psat and PAE are binding on transistors at tt only, and at the other corners on the envelope model,
+Over 10 mismatch samples at tt the least S21 is 17.9 dB, and over 20 samples the quiescent power is at most
+21.7 mW. At fast_cold the drive sweep at 55 and 65 GHz gives 1.99 V of peak VCE at both ends of the band.
+The project's own rows also hold: the ringing after a 20 ps current kick decays (kick), every inductor's cold
+end stays under 0.8 ohm over the band (coldend), and each stage runs within 6.3 % of 1.2 mA a finger with
+no bias HBT above 1.21 V of VCE (bias). Psat and PAE are binding on transistors at tt only, and at the other corners on the envelope model,
 which is not built yet. The slow_hot and fast_cold figures of Psat and PAE are printed for information.
 The stretch rows stand at 18.6 dB of S21 (met) and 16.1 % of PAE (missed, 18 % asked), both at tt.
 
