@@ -169,16 +169,16 @@ def analyse(transient_path, ac_path, csv_path=None, f0=None):
         worst_supply = max(worst_supply, verdict.supply_change)
         points.append(point)
 
-    lowest = min(points, key=lambda point: point.plateau.env)
-    gain_ss = lowest.gain_db
-    least = min(point.gain_db for point in points)
-    if least > gain_ss - COMPRESSION_DB:
-        raise DriveError(f"gain compressed by only {gain_ss - least:.2f} dB, "
-                         f"{COMPRESSION_DB:g} dB needed")
+    gain_ss = min(points, key=lambda point: point.plateau.env).gain_db
 
     # the sweep ends at the first step compressed by 6 dB; steps past it overdrive the first stage
     ordered = sorted(points, key=lambda point: point.plateau.start)
-    last = next(number for number, point in enumerate(ordered) if point.gain_db <= gain_ss - COMPRESSION_DB)
+    last = next((number for number, point in enumerate(ordered)
+                 if point.gain_db <= gain_ss - COMPRESSION_DB), None)
+    if last is None:
+        least = min(point.gain_db for point in ordered)
+        raise DriveError(f"gain compressed by only {gain_ss - least:.2f} dB, "
+                         f"{COMPRESSION_DB:g} dB needed")
     points = ordered[:last + 1]
     sweep_end = points[-1].plateau.end
 
