@@ -1,6 +1,6 @@
 * match_12: pre-driver collector to driver base, shunt l, series c, shunt l
 * sizes from the load-pull choice and the matching steps, tuned in that order
-.subckt match_12 A B VCC VB2 VSS lcollector=123p cseries=5.58u lbase=790p
+.subckt match_12 A B VCC VB2 VSS lcollector=96p cseries=6.98u lbase=599p
 * collector feed, resonates the pre-driver output
 XLCOLLECTOR A VCC ind_q15 l={lcollector}
 * cold end, 2.2 pF, under 2 ohm over the band at 0.9 cap
@@ -17,7 +17,10 @@ XCCOLDB VB2 VSS cap_cmim w=38u l=38u
 * follower damping, 10 ohm and 2.4 pF
 XRDAMPB VB2 dampb VSS rppd w=20u l=0.5u m=1 b=0
 XCDAMPB dampb VSS cap_cmim w=40u l=40u
-* damping of the driver base below the band, 100 ohm and 1 pF
-XRSTAB B stab VSS rppd w=2u l=0.5u m=1 b=0
-XCSTAB stab VSS cap_cmim w=26u l=26u
+* damping of the driver base below the band, 30 ohm behind a 60 GHz trap
+* the trap (100 pH with 70 fF) is open in the band, so the branch costs no gain there
+XCTRAP B trapblock cap_cmim w=26u l=26u
+XRTRAP trapblock trap VSS rppd w=6.5u l=0.5u m=1 b=0
+XLTRAP trap VSS ind_q15 l=100p
+XCTANK trap VSS cap_cmim w=6.8u l=6.8u
 .ends match_12

@@ -12,4 +12,10 @@ XCDAMP damp VSS cap_cmim w=70u l=70u
 XCSERIES A RFOUT cap_cmim w={cseries} l={cseries}
 * shunt l to ground, brings 50 ohm down to the load-pull optimum
 XLSHUNT RFOUT VSS ind_q15 l={lshunt}
+* damping of the output collector below the band, 7 ohm behind a 60 GHz trap
+* it also loads the second harmonic, where the tank is capacitive
+XCTRAP A trapblock cap_cmim w=26u l=26u
+XRTRAP trapblock trap VSS rppd w=27u l=0.5u m=1 b=0
+XLTRAP trap VSS ind_q15 l=100p
+XCTANK trap VSS cap_cmim w=6.8u l=6.8u
 .ends match_out
