@@ -25,16 +25,12 @@ RLOAD rfout 0 50
 * kick: 2 mA for 20 ps with 10 ps edges
 IKICK 0 xdut.b2 PULSE(0 2m 0.2n 10p 10p 20p)
 
-* ringing at each collector, early and late; a pole in the right half-plane grows instead
+* ringing at each collector, early and late, read by vband.kick; a pole in the right half-plane grows instead
 .tran 1p 4n 0 1p
-.meas tran ring_c3_early_v pp v(xdut.c3) from=0.5n to=1.5n
-.meas tran ring_c3_late_v pp v(xdut.c3) from=3n to=4n
-.meas tran ring_c2_early_v pp v(xdut.c2) from=0.5n to=1.5n
-.meas tran ring_c2_late_v pp v(xdut.c2) from=3n to=4n
-.meas tran decay_c3 param='ring_c3_late_v/ring_c3_early_v'
-.meas tran decay_c2 param='ring_c2_late_v/ring_c2_early_v'
 
 .control
 set num_threads=1
+run
+write kick.raw v(xdut.c3) v(xdut.c2)
 .endc
 .end
