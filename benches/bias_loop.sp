@@ -51,11 +51,13 @@ rc3 term_col3 0 50
 
 * loop injection at the reference follower emitter
 * the cell holds no probe source, so the voltage injection is a current across the
-* reference base resistor RBR (its norton form). a replica of RBR gives the series
-* value that turns the measured voltages into the injected voltage and current.
+* reference base resistor RBR and its bypass CBR (their norton form). a replica of the
+* pair gives the series impedance that turns the measured voltages into the injected
+* voltage and current, so it must follow RBR and CBR in the cell.
 iinject_series xbias.follower_emitter xbias.ref_base dc 0 ac 1
 iinject_shunt 0 xbias.follower_emitter dc 0 ac 0
-xreplica replica 0 0 rppd w=0.5e-6 l=2.5e-6 m=1 b=0
+xreplica replica 0 0 rppd w=0.5e-6 l=2.56e-05 m=1 b=0
+xcreplica replica 0 cap_cmim w=20e-6 l=20e-6 m=1
 ireplica 0 replica dc 0 ac 1
 
 .control
@@ -68,11 +70,11 @@ alter @iinject_series[acmag]=0
 ac dec 20 1e3 1e11
 
 * voltage injection, driver side x and load side y
-let r_base = ac1.v(replica)
-let t_voltage = -ac1.v(xbias.follower_emitter)/(ac1.v(xbias.follower_emitter)+r_base)
+let z_base = ac1.v(replica)
+let t_voltage = -ac1.v(xbias.follower_emitter)/(ac1.v(xbias.follower_emitter)+z_base)
 
 * current injection, share into the reference base
-let i_load = (ac2.v(xbias.follower_emitter)-ac2.v(xbias.ref_base))/r_base
+let i_load = (ac2.v(xbias.follower_emitter)-ac2.v(xbias.ref_base))/z_base
 let t_current = (1-i_load)/i_load
 
 let loop_gain = (t_voltage*t_current-1)/(t_voltage+t_current+2)

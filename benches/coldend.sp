@@ -24,15 +24,28 @@ RLOAD rfout 0 50
 
 * 1 A probes, one switched on at a time
 IPVCC 0 vcc dc 0 ac 0
+IPC1 0 xdut.xm12.coldc dc 0 ac 0
+IPC2 0 xdut.xm23.coldc dc 0 ac 0
+IPC3 0 xdut.xmout.cold dc 0 ac 0
 IPVB1 0 xdut.vb1 dc 0 ac 0
 IPVB2 0 xdut.vb2 dc 0 ac 0
 IPVB3 0 xdut.vb3 dc 0 ac 0
 
 .control
 set num_threads=1
-alter IPVCC acmag=1
+alter IPC1 acmag=1
 ac lin 41 55g 65g
-meas ac zcold_vcc_max_ohm max vm(vcc)
+meas ac zcold_c1_ohm max vm(xdut.xm12.coldc)
+alter IPC1 acmag=0
+alter IPC2 acmag=1
+ac lin 41 55g 65g
+meas ac zcold_c2_ohm max vm(xdut.xm23.coldc)
+alter IPC2 acmag=0
+alter IPC3 acmag=1
+ac lin 41 55g 65g
+meas ac zcold_c3_ohm max vm(xdut.xmout.cold)
+alter IPC3 acmag=0
+alter IPVCC acmag=1
 ac dec 100 0.1g 10g
 meas ac zvcc_peak_ohm max vm(vcc)
 meas ac f_vcc_peak_hz max_at vm(vcc)

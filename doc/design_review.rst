@@ -147,3 +147,118 @@ the schematic netlist (xschem cells, SPICE networks) unless it says otherwise.
      - Project row ``vce_peak_band`` (drive bench at 55 and 65 GHz, fast_cold).
      - Met on the schematic with little room: 1.99 V at 55 GHz and 1.99 V at 65 GHz. At 60 GHz the
        locked row ``vce_peak`` is missed at fast_cold (2.02 V) and stays pending.
+
+Review of the first cut
+-----------------------
+
+The first cut was run at the four corners, at the four crossings and over 20 mismatch samples, and read
+against the revised budgets. Unless a row says otherwise, the figures below come from the extracted driver
+and output stage with the rest of the amplifier on its schematic, from ``signoff sim`` at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 24 24 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - RV-1
+     - serious
+     - S21 of 8.6 dB at 65 GHz and slow_hot. The output stage's 120 ohm base resistors cost about
+       4.5 dB and the driver base's 100 ohm and 1 pF branch 1.0 dB.
+     - Output base resistors of 29 ohm a finger. Every damping branch (driver base, output base,
+       output collector) sits behind a 60 GHz trap, so it is resistive near 15 GHz and open in the band.
+       Each collector feed has its own cold end. Pre-driver and driver at 1.46 mA a finger.
+     - Locked rows ``s21`` and ``function`` at every corner, sp stage gains, kick and mu at fast_cold
+       and the crossings. Attempts in ``runs/s21_slow_hot.txt``.
+     - Met: S21 13.1 dB at slow_hot, transient gain 15.2 dB there. S21 at 60 GHz and tt is 23.4 dB,
+       short of the 25 dB asked for; the stability at fast_cold and the fast-transistor crossing set
+       the limit.
+   * - RV-2
+     - serious
+     - Every stage reached its knee at the end of the fast_cold sweep, and the pre-driver reached
+       2.14 V at the Pout maximum.
+     - The sweep ends at 6 dB of compression with 1 dB steps from 2 dB. The drive bench prints each
+       stage's lowest and highest VCE at the last step.
+     - Locked ``vce_peak``, own ``vce_peak_band``, drive bench per-stage VCE at fast_cold.
+     - Met at fast_cold: peak VCE 1.86 V (output stage), pre-driver 0.83 to 1.71 V, driver 0.62 to
+       1.59 V at 60 GHz, 1.92 V at 65 GHz (output stage, pre-driver 1.84 V).
+   * - RV-3
+     - serious
+     - Fast transistors with slow passives: mu 0.91 near 16 GHz, S22 of -1.8 dB, 0.29 V of ringing
+       after a kick, 2.20 V of peak VCE at 65 GHz.
+     - The loop near 15 GHz is damped at its cause by the trapped branches of RV-1. The crossing is
+       one of the corners the networks were tuned at.
+     - ``make corners`` crossing records; sp, kick and drive at the crossing.
+     - See ``runs/crossings.txt``.
+   * - RV-4
+     - serious
+     - Fast and hot at 1.14 V: the drive sweep at 55 GHz stopped with "timestep too small" in the
+       reference follower.
+     - See the bias cell's record.
+     - Drive at the crossing at 55, 60 and 65 GHz.
+     - See ``runs/crossings.txt``.
+   * - RV-5
+     - serious
+     - Stage currents spread -15 to +38 % over 20 mismatch samples at tt.
+     - Reference, reference follower and every stage follower built from repeated identical
+       instances. Every stage has at least two fingers.
+     - Bias bench over 20 samples (own row, 3 sigma within 20 %), S21 over 10 samples at slow_hot
+       (own row), locked ``s21_mismatch`` and ``pdc_mismatch``.
+     - See ``runs/bias_mismatch.txt``.
+   * - RV-6
+     - minor
+     - A pending reason blamed the pre-driver alone where the waveforms showed every stage at its knee.
+     - Every reason in ``signoff/pending`` states what the runs show.
+     - Reading of ``signoff/pending``.
+     - Done for this revision.
+   * - RV-7
+     - minor
+     - A 554-line load-pull harness sits in ``benches/``.
+     - The harness moves into ``vband/`` with tests.
+     - Tree layout.
+     - Open: the harness moves into vband/ with the envelope model revision.
+   * - RV-8
+     - minor
+     - The kick rows accepted a ring that only halves in 2.5 ns.
+     - Kick rows at a decay of 0.01. The post script fits out the bias network's slow recovery, which
+       is not ringing.
+     - ``kick_c3``, ``kick_c2`` at every corner; ``tests/test_kick.py``.
+     - Met at fast_cold with 0.0007 (both collectors).
+   * - RV-9
+     - serious
+     - The output stage is potentially unstable at 60 GHz at fast_cold, so its stabilisation has an
+       in-band cost.
+     - Stage currents rise with absolute temperature from the same IREF. The output stage's loss is
+       what mu of 1 at fast_cold and the fast crossing asks for.
+     - sp at fast_cold and the crossings, the bias bench against the law, s21 at slow_hot.
+     - mu 1.016 at fast_cold (49 GHz). Bias rows against the law in ``runs/bias_corners.txt``.
+   * - RV-10
+     - serious
+     - 1.95 V at fast_cold allows about 4.2 dBm into the output stage, which leaves 4.6 dBm at slow_hot.
+     - The drive into the output stage at saturation lower at fast_cold than at slow_hot.
+     - Drive bench printing ``pin_out_sat_dbm`` at slow_hot and fast_cold.
+     - Not met as stated: 4.99 dBm at fast_cold against 3.09 dBm at slow_hot. What it guards is met:
+       the output stage peaks at 1.86 V at fast_cold and Psat is 7.1 dBm at slow_hot.
+   * - RV-11
+     - serious
+     - One staircase for every corner needs 22 steps and about 36 minutes of CI.
+     - Each corner sets its staircase from its own AC gain inside the one run, with adaptive holds.
+     - ``runs/drive_staircase.txt``, ``runs/ci_timing.txt``.
+     - 153 to 207 CPU seconds a sweep on the schematic.
+   * - RV-12
+     - serious
+     - The first step at fast_cold was past class A, so gain_ss read 0.9 dB under S21.
+     - The first step is 10 dB below the output stage's class-A limit.
+     - Own row ``gain_minus_s21`` (at most 0.2 dB) at every corner.
+     - Met: 0.054 dB at fast_cold, 0.063 dB at slow_hot.
+   * - RV-13
+     - minor
+     - Two instances in a mirror path give about 21 % at three sigma.
+     - Repeated instances in the reference, the reference follower and each follower; a mismatch row
+       with statistic 3sigma at 20 %.
+     - Bias bench over 20 samples.
+     - See ``runs/bias_mismatch.txt``.

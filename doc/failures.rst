@@ -113,3 +113,82 @@ Cause: ngspice's small-signal model of HBT self-heating has the wrong sign below
 AC against +45 uS from a DC sweep). The phase margin moves by only 0.3 degrees with self-heating off.
 Fix: none yet. The DC loop gain is printed but is not a figure of any row, and the records say it is not
 trustworthy.
+
+Oscillation at 14.5 GHz with mu above 1
+---------------------------------------
+Symptom: after the output stage's base resistors were cut from 120 to about 40 ohm a finger, the kick
+testbench rang with 3 to 4 V peak to peak at the output collector at every corner, while mu from the port
+S-parameters stayed at 1.02 or more.
+Cause: the output stage with inductive feeds at its base and collector forms a tuned-base, tuned-collector
+oscillator through its base-collector capacitance near 15 GHz. S-parameters taken at an unstable operating
+point do not show it.
+Fix: a damping branch at the output stage's base (match_23) and collector (match_out), each a resistor
+behind a 60 GHz parallel trap (100 pH with 70 fF) and a 1 pF block, so that it is resistive near 15 GHz and
+open in the band. The same branch replaces the 100 ohm and 1 pF branch at the driver base.
+
+Ringing read from the bias network's recovery
+---------------------------------------------
+Symptom: decay_c2 of 0.016 at tt and 0.05 at slow_hot against the tightened 0.01, with 40 uV left at the
+driver collector 3 ns after the kick.
+Cause: the peak-to-peak over each window also held the slow recovery of VB2 after the kick's charge; the
+ring itself had fallen to 3 uV.
+Fix: the kick post script fits a quadratic over each window and reads the peak-to-peak of the rest.
+
+One supply node for three collector feeds
+-----------------------------------------
+Symptom: 0.11 V of 65 GHz signal on VCC at slow_hot, S12 about 6 dB above the value with separate cold
+ends, and 2 dB of S21 that moved with the number of cold-end capacitors on VCC.
+Cause: the three collector feed inductors ended on one VCC node, so each cold-end capacitor carried all three
+stages' currents and coupled the output back into the pre-driver.
+Fix: each collector feed ends on its own cold end (2.2 pF with its damping branch), fed from VCC through
+100 pH, which isolates it at 60 GHz.
+
+Networks tuned without the drawn core's wiring
+----------------------------------------------
+Symptom: S21 at tt fell by 2.2 dB from the schematic to the extracted core, and mu at fast_cold fell to 0.46
+near 53 GHz.
+Cause: the driver collector's 9 fF of wiring detuned match_23, and the extraction adds base-to-emitter and
+collector-to-emitter capacitance in every finger.
+Fix: the interstage networks and damping branches were tuned again on the extracted core's netlist, as
+signoff simulates it, at tt, slow_hot, slow_cold, fast_cold and the fast-transistor crossing.
+
+Substrate tie contacts too near the active edge
+-----------------------------------------------
+Symptom: 40 Cnt.c errors in the drawn stages' substrate ties.
+Cause: in a 2.45 um tie, Magic's contact array left 0.065 um of active around the cuts, against 0.07 um.
+Fix: a 2.3 um tie, which leaves 0.17 um.
+
+Collector wiring load of the first drawing
+------------------------------------------
+Symptom: 12.1 fF from the driver collector to VSS and 2.2 fF to the emitters, costing 1.5 dB of driver gain
+at tt.
+Cause: long Metal1 runs and wide via stacks up to a collector bar placed above the row.
+Fix: a 1.85 um via stack straight up from each collector contact to a 1.7 um TopMetal1 bar over the fingers,
+which brings the load to 9.2 fF.
+
+Drive testbench probes lost in the extracted core
+-------------------------------------------------
+Symptom: "no such device" in the drive testbench once the driver and output stage were extracted.
+Cause: only the ports were labelled, so the extraction named the inner nets after the kit cell's own labels
+and renumbered the transistors.
+Fix: every finger's base and emitter net is labelled (b1, e1 and so on) in the top cell, which keeps the
+schematic's net and device names in the extracted netlist.
+
+Gain 0.2 dB under S21 at the first step
+---------------------------------------
+Symptom: 0.200 dB between the first step's gain and S21 at fast_cold, with gear integration at 0.25 ps.
+Cause: gear's numerical damping, which grows with the 37 dB of gain.
+Fix: trapezoidal integration in the drive deck, which gives 0.065 dB.
+
+Drive sweep over its CPU budget
+-------------------------------
+Symptom: 574 CPU seconds for an 11-step sweep with fixed 10 ns holds at fast_cold.
+Cause: about 1.1 ms a time point, with most steps held far longer than their settling needed.
+Fix: each step holds at least 4 ns and then in 0.5 ns pieces until it has settled, and the sweep stops at
+6 dB of compression.
+
+Envelope ramp lost in a B-source
+--------------------------------
+Symptom: the envelope jumped in one time step instead of ramping.
+Cause: ngspice misread a brace expression with a unit scale inside the B-source.
+Fix: the ramp is written as a plain division by the ramp parameter.

@@ -1,13 +1,15 @@
 * match_23: driver collector to output-stage base, shunt l, series c, shunt l
 * sizes from the load-pull choice and the matching steps, tuned in that order
-.subckt match_23 A B VCC VB3 VSS lcollector=224p cseries=23.11u lbase=303p
+.subckt match_23 A B VCC VB3 VSS lcollector=246p cseries=41.67u lbase=519p
 * collector feed, resonates the driver output
-XLCOLLECTOR A VCC ind_q15 l={lcollector}
+XLCOLLECTOR A coldc ind_q15 l={lcollector}
 * cold end, 2.2 pF, under 2 ohm over the band at 0.9 cap
-XCCOLDC VCC VSS cap_cmim w=38u l=38u
+XCCOLDC coldc VSS cap_cmim w=38u l=38u
 * lead damping, 14 ohm and 7.4 pF
-XRDAMPC VCC dampc VSS rppd w=14u l=0.5u m=1 b=0
+XRDAMPC coldc dampc VSS rppd w=14u l=0.5u m=1 b=0
 XCDAMPC dampc VSS cap_cmim w=70u l=70u
+* supply feed: 100 pH keeps each collector's cold end apart from the others at 60 GHz
+XLFEED coldc VCC ind_q15 l=100p
 * series coupling
 XCSERIES A B cap_cmim w={cseries} l={cseries}
 * base feed from vb3
@@ -17,9 +19,9 @@ XCCOLDB VB3 VSS cap_cmim w=38u l=38u
 * follower damping, 10 ohm and 2.4 pF
 XRDAMPB VB3 dampb VSS rppd w=20u l=0.5u m=1 b=0
 XCDAMPB dampb VSS cap_cmim w=40u l=40u
-* damping of the output stage base below the band, 20 ohm behind a 60 GHz trap
+* damping of the output stage base below the band, 46 ohm behind a 60 GHz trap
 XCTRAP B trapblock cap_cmim w=26u l=26u
-XRTRAP trapblock trap VSS rppd w=10u l=0.5u m=1 b=0
+XRTRAP trapblock trap VSS rppd w=4.3u l=0.5u m=1 b=0
 XLTRAP trap VSS ind_q15 l=100p
 XCTANK trap VSS cap_cmim w=6.8u l=6.8u
 .ends match_23

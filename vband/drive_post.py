@@ -14,7 +14,7 @@ def main():
         sys.exit("drive_post: SIGNOFF_DIR is not set")
     try:
         figures, notes = analyse(folder / "drive.raw", folder / "drive_ac.raw",
-                                 folder / "drive_points.csv")
+                                 folder / "drive_points.csv", folder / "drive_rusage.txt")
     except (raw.RawError, DriveError, PowerError, OSError) as error:
         sys.exit(f"drive_post: {error}")
     for note in notes:

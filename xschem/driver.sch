@@ -16,7 +16,7 @@ C {lab_pin.sym} 420 0 0 0 {name=lq1s lab=VSS}
 C {sg13g2_pr/rsil.sym} 500 100 0 0 {name=RE1 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 70 0 0 {name=lre1p lab=e1}
 C {lab_pin.sym} 500 130 0 0 {name=lre1m lab=VSS}
-C {sg13g2_pr/rsil.sym} 300 100 0 0 {name=RB1 w=1e-6 l=2.1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 100 0 0 {name=RB1 w=1e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 70 0 0 {name=lrb1p lab=IN}
 C {lab_pin.sym} 300 130 0 0 {name=lrb1m lab=b1}
 C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 820 0 0 0 {name=lq2s lab=VSS}
 C {sg13g2_pr/rsil.sym} 900 100 0 0 {name=RE2 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 70 0 0 {name=lre2p lab=e2}
 C {lab_pin.sym} 900 130 0 0 {name=lre2m lab=VSS}
-C {sg13g2_pr/rsil.sym} 700 100 0 0 {name=RB2 w=1e-6 l=2.1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 100 0 0 {name=RB2 w=1e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 70 0 0 {name=lrb2p lab=IN}
 C {lab_pin.sym} 700 130 0 0 {name=lrb2m lab=b2}
 C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 1220 0 0 0 {name=lq3s lab=VSS}
 C {sg13g2_pr/rsil.sym} 1300 100 0 0 {name=RE3 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 70 0 0 {name=lre3p lab=e3}
 C {lab_pin.sym} 1300 130 0 0 {name=lre3m lab=VSS}
-C {sg13g2_pr/rsil.sym} 1100 100 0 0 {name=RB3 w=1e-6 l=2.1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1100 100 0 0 {name=RB3 w=1e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 70 0 0 {name=lrb3p lab=IN}
 C {lab_pin.sym} 1100 130 0 0 {name=lrb3m lab=b3}
 C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
@@ -49,20 +49,13 @@ C {lab_pin.sym} 1620 0 0 0 {name=lq4s lab=VSS}
 C {sg13g2_pr/rsil.sym} 1700 100 0 0 {name=RE4 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 70 0 0 {name=lre4p lab=e4}
 C {lab_pin.sym} 1700 130 0 0 {name=lre4m lab=VSS}
-C {sg13g2_pr/rsil.sym} 1500 100 0 0 {name=RB4 w=1e-6 l=2.1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1500 100 0 0 {name=RB4 w=1e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 70 0 0 {name=lrb4p lab=IN}
 C {lab_pin.sym} 1500 130 0 0 {name=lrb4m lab=b4}
 C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CDEC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 270 0 0 {name=lcd1 lab=VCC}
 C {lab_pin.sym} -100 330 0 0 {name=lcd2 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 300 0 0 {name=CWIN model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 100 270 0 0 {name=lcw1 lab=IN}
-C {lab_pin.sym} 100 330 0 0 {name=lcw2 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=CWOUT model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 200 270 0 0 {name=lcw3 lab=OUT}
-C {lab_pin.sym} 200 330 0 0 {name=lcw4 lab=VSS}
 T {Q1 to Q4: four Nx=2 fingers at 1.2 mA each, the stage between 1 and 6 fingers} 360 -90 0 0 0.2 0.2 {}
 T {RE1 to RE4: rsil 2 x 0.5 um, about 6 ohm of ballast a finger} 460 160 0 0 0.2 0.2 {}
-T {RB1 to RB4: rsil 1 x 2.1 um, about 24 ohm a finger; the damping at the base in match_12 does the rest} 260 160 0 0 0.2 0.2 {}
+T {RB1 to RB4: rsil 1 x 0.5 um, about 12 ohm a finger; the trapped damping branch at the base in match_12 does the rest} 260 160 0 0 0.2 0.2 {}
 T {CDEC: 20 x 20 um, about 0.6 pF of local VCC decoupling} -140 360 0 0 0.2 0.2 {}
-T {CWIN, CWOUT: 6 fF wire load estimates of the base and collector bars until the cell is drawn} 60 360 0 0 0.2 0.2 {}
