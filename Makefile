@@ -50,11 +50,12 @@ CROSSINGS = $(shell $(call CORNER_NAMES,signoff/crossings/vband_pa_crossings.tom
 BENCHES = $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p;}' signoff/vband_pa.toml)
 CROSSING_BENCHES := sp kick bias quiescent drive
 CORNER_OUT := build/sim_corners
+JOBS ?= 3
 RECORDS := runs
 
 # one line a run folder: command, corner, netlist kind as signoff reports it, figures; row verdicts below it
 define simulate
-	command="signoff sim $(1) $$bench --corner $$corner --samples 0 -j 2 --out $(CORNER_OUT)"; \
+	command="signoff sim $(1) $$bench --corner $$corner --samples 0 -j $(JOBS) --out $(CORNER_OUT)"; \
 	echo "$$command"; rm -rf $(CORNER_OUT); \
 	$$command > $(CORNER_OUT).log 2>&1; code=$$?; \
 	kind=$$(sed -n 's/^Not a sign-off\. \(.*\); runs in .*/\1/p' $(CORNER_OUT).log); \

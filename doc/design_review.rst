@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, by reviewers who took
-no part in it and worked each case by hand from the npn13G2 card. The table keeps every finding,
-the fix taken into the architecture, and the test or run that shows whether the fix holds. The
-state column says what has been run so far, and on which netlist. Every figure in it comes from
-the schematic netlist (xschem cells, SPICE networks) unless it says otherwise.
+The plan was reviewed against the specification before design work started. Its findings rest on
+calculations from the npn13G2 card, and no simulation was run for them. The table keeps every finding,
+the fix taken into the architecture, and the test or run that shows whether the fix holds. The state
+column says what has been run so far. Its figures come from the extracted driver and output stage, with
+the rest of the amplifier on its schematic, from ``signoff sim`` at the corner named, unless a row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -25,10 +26,10 @@ the schematic netlist (xschem cells, SPICE networks) unless it says otherwise.
        into 25 to 40 ohm, its load chosen from load-pull contours.
      - ``make loadpull FINGERS=3``, ``6`` and ``8`` (records in ``runs/``), and the drive bench
        printing Psat, peak VCE and each emitter's peak current.
-     - Open. Load-pull run at 3, 6 and 8 fingers. No load meets 1.9 V of peak VCE at fast_cold,
-       so 6 fingers and 19.4 ohm are a provisional choice (``runs/loadpull_choice.txt``).
-       Row ``vce_peak`` is pending. The drive testbench gives up to 9.9 mA of peak emitter current
-       a finger at tt (about 5 mA an emitter), above the 2.5 mA an emitter of the budget.
+     - Load-pull run at 3, 6 and 8 fingers; 6 fingers and 19.4 ohm (``runs/loadpull_choice.txt``).
+       Peak VCE is met at every corner on the extracted core (1.86 V at fast_cold, 60 GHz). Open on
+       current: the drive testbench gives up to 12.4 mA of peak emitter current a finger at fast_cold
+       (about 6 mA an emitter), above the 2.5 mA an emitter of the budget and the card's 3 mA.
    * - DR-2
      - serious
      - slow_hot costs 2 to 3 dB a stage and the capacitor spread moves the networks' centre, so
@@ -37,8 +38,8 @@ the schematic netlist (xschem cells, SPICE networks) unless it says otherwise.
        slow_hot and fast_cold.
      - sp at slow_hot, slow_cold and fast_cold with stage gains (``runs/sp_corners.txt``), locked
        rows ``s21`` and ``function`` at every corner.
-     - Open. The case holds: S21 at slow_hot is short of 12 dB. Rows ``s21`` and ``function``
-       are pending with their figures.
+     - Met on the extracted core: S21 least 13.1 dB at slow_hot and 18.5 dB at slow_cold, transient gain
+       15.2 dB at slow_hot (RV-1, runs/s21_slow_hot.txt).
    * - DR-3
      - serious
      - One VBn for ballasted and bare stages runs bare fingers at up to twice their current, and a
@@ -47,7 +48,9 @@ the schematic netlist (xschem cells, SPICE networks) unless it says otherwise.
        follower density ratios.
      - Bias bench at all four corners with the project's rows ``bias_pre``, ``bias_drv``,
        ``bias_out`` (within 10 % of 1.2 mA). Crossings and 20 mismatch samples not run yet.
-     - Met at the four corners (at most 6.3 %, ``runs/bias_*.txt``). Mismatch open.
+     - Superseded by RV-9 and RV-13: the rows now hold each stage within 10 % of a current that rises
+       with absolute temperature, and a 3-sigma mismatch row holds 20 % (``runs/bias_corners.txt``,
+       ``runs/bias_mismatch.txt``).
    * - DR-4
      - serious
      - With the VBn decouplers on the reference loop's output, the loop crosses near 2 GHz with
@@ -64,9 +67,9 @@ the schematic netlist (xschem cells, SPICE networks) unless it says otherwise.
      - An undamped cap_cmim at every cold end, damping in a separate rppd and cap_cmim branch.
      - Bench ``coldend``: each cold end's impedance over the band and the VCC peak near the lead
        resonance.
-     - Met: project rows ``coldend_vcc`` and ``coldend_vb1`` to ``coldend_vb3`` hold each cold end
-       to 2 ohm, and it is 0.26 ohm or less (VCC) and 0.77 ohm or less (VB1 to VB3) at every corner.
-       The VCC node peaks at 7.7 ohm near 1.45 GHz at tt (``runs/coldend.txt``).
+     - Met: each collector feed now has its own cold end, held by the rows coldend_c1 to coldend_c3
+       (about 1.4 ohm at tt), and coldend_vb1 to coldend_vb3 (about 0.7 ohm). The VCC node peaks at 6.5
+       ohm near 1.3 GHz at tt.
    * - DR-6
      - serious
      - ind_q15 as L in series with wL/15 keeps 2.5 to 5.7 ohm at DC, about 70 mV off a collector.
@@ -83,7 +86,8 @@ the schematic netlist (xschem cells, SPICE networks) unless it says otherwise.
        and supply current, any failed measure or a sweep short of 6 dB fails the run.
      - ``tests/test_settle.py`` and ``tests/test_drive.py`` (a 1 dB tail of 4.9 ns judged
        unsettled, a missing window fails). The long-hold rerun is not built yet.
-     - Met for the settle rule. Long-hold make target open.
+     - Met for the settle rule, with holds that extend until a step has settled. Long-hold make target
+       open.
    * - DR-8
      - serious
      - Sections fitted between their real networks count two networks twice, or drive a 300 ohm
@@ -98,27 +102,28 @@ the schematic netlist (xschem cells, SPICE networks) unless it says otherwise.
      - Budget by critical path, the whole sweep inside the model bench at tt only, faults aimed at
        short benches.
      - ``.ci/run`` timed on a clean clone, each step's wall time recorded in ``runs/ci_timing.txt``.
-     - Recorded for this cut. The faults and the model bench are not built yet.
+     - Recorded in runs/ci_timing.txt for this revision. The model bench and the circuit faults are not
+       built yet.
    * - DR-10
      - minor
      - The reference HBT's VCE of 1.57 to 1.75 V is above the card's 1.6 V.
      - An rppd between the 2 VBE node and the reference collector.
      - Bias bench prints the largest DC VCE of any bias HBT; project row ``bias_vce``.
-     - Met: 1.21 V at most (fast_cold).
+     - Met at every corner (runs/bias_corners.txt).
    * - DR-11
      - minor
      - The followers run with their base-collector junction forward biased by up to 0.72 V,
        outside the card's fitted range.
      - None within the topology. The extrapolation is stated.
      - Bias bench prints each follower's current gain and base-collector voltage.
-     - Printed at every corner: 0.36 to 0.63 V, current gain 289 to 2786.
+     - Printed at every corner by the bias testbench (runs/bias_corners.txt).
    * - DR-12
      - minor
      - Drawn stages had no VCC port for their own decoupling, and an sp grid of 20 points a decade
        can step over a lead resonance.
      - Stage cells have VCC. The sp grid is 100 points a decade up to 10 GHz.
-     - LVS of the drawn cells with VCC (not drawn yet), ``mu_min`` on the dense grid.
-     - Grid in place. LVS open.
+     - LVS of the drawn cells with VCC, ``mu_min`` on the dense grid.
+     - Met: the driver and output stage pass LVS with VCC and their decoupling capacitor.
    * - DR-13
      - minor
      - A stage input near 7 - j30 ohm costs 1.1 dB to resonate, above the 1.0 dB budget of
@@ -145,8 +150,7 @@ the schematic netlist (xschem cells, SPICE networks) unless it says otherwise.
      - The drive bench takes its frequency as a parameter, and a project row holds the peak VCE
        of every HBT at 55 and 65 GHz.
      - Project row ``vce_peak_band`` (drive bench at 55 and 65 GHz, fast_cold).
-     - Met on the schematic with little room: 1.99 V at 55 GHz and 1.99 V at 65 GHz. At 60 GHz the
-       locked row ``vce_peak`` is missed at fast_cold (2.02 V) and stays pending.
+     - Met on the extracted core at fast_cold: 1.77 V at 55 GHz and 1.92 V at 65 GHz.
 
 Review of the first cut
 -----------------------

@@ -103,7 +103,7 @@ T {RBR: 13.3 k carries the reference base current (0.6 uA at 27 C), whose drop r
 C {sg13g2_pr/cap_cmim.sym} 2500 450 0 0 {name=CBR model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 420 0 0 {name=lcbrp lab=follower_emitter}
 C {lab_pin.sym} 2500 480 0 0 {name=lcbrm lab=ref_base}
-T {CBR: 20 x 20 um, about 0.6 pF, bypasses RBR and the Miller load of the reference bases at the loop crossover (28 deg of margin without it). Less leaves a doublet that overshoots an IREF step by half, more a slow tail} 2540 500 0 0 0.2 0.2 {}
+T {CBR: 20 x 20 um, about 0.6 pF, bypasses RBR and the Miller load of the reference bases at the loop crossover. Without it the loop has 33 deg of margin, even with C2VBE at 10 pF. Less leaves a doublet that overshoots an IREF step by half, more a slow tail} 2540 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2800 0 0 0 {name=QFR1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2820 -30 0 0 {name=lqfr1c lab=follower_supply}
 C {lab_pin.sym} 2780 0 0 0 {name=lqfr1b lab=IREF}
