@@ -202,9 +202,14 @@ and output stage with the rest of the amplifier on its schematic, from ``signoff
      - serious
      - Fast and hot at 1.14 V: the drive sweep at 55 GHz stopped with "timestep too small" in the
        reference follower.
-     - See the bias cell's record.
+     - The bias loop was not at fault: it held V(IREF) within 0.15 mV, while
+       26 mV of 55 GHz ripple on VCC drove the follower's forward-biased base-collector junction
+       and its self-heating model stalled. Every follower collector is now fed through an RC
+       filter (about 9 ohm and 4 pF).
      - Drive at the crossing at 55, 60 and 65 GHz.
-     - See ``runs/crossings.txt``.
+     - Met on the schematic: the drive sweeps at fast_hot_lv run to 6 dB of compression at 55, 60 and 65
+       GHz with 1.58, 1.61 and 1.66 V of peak VCE (runs/bias_rv4.txt). Each sweep took about 500 CPU
+       seconds on a shared machine, against the 4-minute budget.
    * - RV-5
      - serious
      - Stage currents spread -15 to +38 % over 20 mismatch samples at tt.
@@ -212,7 +217,9 @@ and output stage with the rest of the amplifier on its schematic, from ``signoff
        instances. Every stage has at least two fingers.
      - Bias bench over 20 samples (own row, 3 sigma within 20 %), S21 over 10 samples at slow_hot
        (own row), locked ``s21_mismatch`` and ``pdc_mismatch``.
-     - See ``runs/bias_mismatch.txt``.
+     - Met at tt over the 20 fixed seeds: 3 sigma of 18.4 % (pre-driver), 16.3 % (driver) and 14.6 %
+       (output stage), and S21 of 12.0 dB or more over 10 samples at slow_hot. The pre-driver's own two
+       fingers set most of its spread (runs/bias_mismatch.txt).
    * - RV-6
      - minor
      - A pending reason blamed the pre-driver alone where the waveforms showed every stage at its knee.
@@ -239,7 +246,8 @@ and output stage with the rest of the amplifier on its schematic, from ``signoff
      - Stage currents rise with absolute temperature from the same IREF. The output stage's loss is
        what mu of 1 at fast_cold and the fast crossing asks for.
      - sp at fast_cold and the crossings, the bias bench against the law, s21 at slow_hot.
-     - mu 1.016 at fast_cold (49 GHz). Bias rows against the law in ``runs/bias_corners.txt``.
+     - mu 1.023 least at every corner in CI and 1.016 near 49 GHz at fast_cold on a run of its own. Each
+       stage current lies within 6.3 % of I0 T / 300.15 K at every corner (runs/bias_corners.txt).
    * - RV-10
      - serious
      - 1.95 V at fast_cold allows about 4.2 dBm into the output stage, which leaves 4.6 dBm at slow_hot.
@@ -252,7 +260,9 @@ and output stage with the rest of the amplifier on its schematic, from ``signoff
      - One staircase for every corner needs 22 steps and about 36 minutes of CI.
      - Each corner sets its staircase from its own AC gain inside the one run, with adaptive holds.
      - ``runs/drive_staircase.txt``, ``runs/ci_timing.txt``.
-     - 153 to 207 CPU seconds a sweep on the schematic.
+     - Open on CPU time: 153 to 207 CPU seconds a sweep with the first cut's bias cell, and about 500 s at
+       fast_hot_lv on a shared machine with the bias cell of 45 HBTs, over the 4-minute budget. CI
+       still ran in 1365 s (runs/ci_timing.txt).
    * - RV-12
      - serious
      - The first step at fast_cold was past class A, so gain_ss read 0.9 dB under S21.
@@ -265,4 +275,6 @@ and output stage with the rest of the amplifier on its schematic, from ``signoff
      - Repeated instances in the reference, the reference follower and each follower; a mismatch row
        with statistic 3sigma at 20 %.
      - Bias bench over 20 samples.
-     - See ``runs/bias_mismatch.txt``.
+     - Met: nine repeated instances in each of the reference, the reference follower and every stage
+       follower; the 3-sigma rows hold at tt (runs/bias_mismatch.txt). At fast_cold, outside the rows,
+       the pre-driver reaches 22.4 %.

@@ -192,3 +192,33 @@ Envelope ramp lost in a B-source
 Symptom: the envelope jumped in one time step instead of ramping.
 Cause: ngspice misread a brace expression with a unit scale inside the B-source.
 Fix: the ramp is written as a plain division by the ramp parameter.
+
+Self-heating stall in the reference follower (fast and hot, 1.14 V)
+-------------------------------------------------------------------
+Symptom: "timestep too small" in the reference follower as the 55 GHz drive sweep stepped from +2 to
++4 dBm available, at ff, bcs, 1.14 V and 105 C.
+Cause: the bias loop held steady (V(IREF) within 0.15 mV), but 26 mV of 55 GHz ripple on VCC drove the
+follower's forward-biased base-collector junction to +-15 uA of RF base current against 0.27 uA DC, and the
+VBIC self-heating model stalled. With self-heating off on that one transistor the sweep ran to +6 dBm.
+Fix: every follower collector is fed from VCC through an RC filter of about 9 ohm and 4 pF.
+
+Bias loop margin of 27.5 degrees with the temperature law
+---------------------------------------------------------
+Symptom: the first design of the temperature law left 27.5 degrees of phase margin.
+Cause: the large resistor at the reference base (13.3 kohm) and the Miller load of the reference bases put
+a pole near 200 MHz inside the loop.
+Fix: 0.6 pF across that resistor, sized between an overshoot doublet (less) and a slow tail (more).
+
+Pre-driver mismatch set by its own fingers
+------------------------------------------
+Symptom: about 17 % at three sigma in the pre-driver current, most of it with the bias cell's mismatch off.
+Cause: self-heating cancels much of the ballast, so an area draw moves a finger's current by 0.8 to 0.9 of its
+sigma, not the half that the budget assumed.
+Fix: nine repeated instances in each bias group hold the total at 18.4 % against 20 %. A third pre-driver
+finger would give more room and is not built.
+
+Coincident pins joined by xschem
+--------------------------------
+Symptom: in a draft of the bias cell, two transistors of different groups shared a node.
+Cause: xschem joins pins that sit at the same coordinates.
+Fix: wider spacing, and each generated netlist is compared with the intended connections before use.
