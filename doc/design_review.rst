@@ -197,7 +197,8 @@ and output stage with the rest of the amplifier on its schematic, from ``signoff
      - The loop near 15 GHz is damped at its cause by the trapped branches of RV-1. The crossing is
        one of the corners the networks were tuned at.
      - ``make corners`` crossing records; sp, kick and drive at the crossing.
-     - See ``runs/crossings.txt``.
+     - At fast_hbt_slow_rc on the extracted core: mu 1.023, S22 -14.0 dB, kick decay 0.0001 or less
+       (``runs/crossings.txt``). The drive at that crossing had not finished when this revision closed.
    * - RV-4
      - serious
      - Fast and hot at 1.14 V: the drive sweep at 55 GHz stopped with "timestep too small" in the
@@ -208,7 +209,7 @@ and output stage with the rest of the amplifier on its schematic, from ``signoff
        filter (about 9 ohm and 4 pF).
      - Drive at the crossing at 55, 60 and 65 GHz.
      - Met on the schematic: the drive sweeps at fast_hot_lv run to 6 dB of compression at 55, 60 and 65
-       GHz with 1.58, 1.61 and 1.66 V of peak VCE (runs/bias_rv4.txt). Each sweep took about 500 CPU
+       GHz with 1.58, 1.61 and 1.66 V of peak VCE (runs/bias_rv4.txt); on the extracted core 1.62 V at 60 GHz (runs/crossings.txt). Each sweep took about 500 CPU
        seconds on a shared machine, against the 4-minute budget.
    * - RV-5
      - serious
