@@ -198,7 +198,7 @@ and output stage with the rest of the amplifier on its schematic, from ``signoff
        one of the corners the networks were tuned at.
      - ``make corners`` crossing records; sp, kick and drive at the crossing.
      - At fast_hbt_slow_rc on the extracted core: mu 1.023, S22 -14.0 dB, kick decay 0.0001 or less
-       (``runs/crossings.txt``). The drive at that crossing had not finished when this revision closed.
+       and 1.87 V of peak VCE at 60 GHz (``runs/crossings.txt``).
    * - RV-4
      - serious
      - Fast and hot at 1.14 V: the drive sweep at 55 GHz stopped with "timestep too small" in the
