@@ -6,7 +6,7 @@ OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 export SPICE_USERINIT_DIR := $(CURDIR)/build/spiceinit
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists typ loadpull test corners layout layout-png pex datasheet clean
+.PHONY: all netlists typ loadpull test corners corner-records long-hold layout layout-png pex datasheet clean model model-band
 
 all: netlists
 
@@ -26,6 +26,14 @@ build/spiceinit/.spiceinit:
 
 netlists: build/cells/cells.spice build/spiceinit/.spiceinit
 
+# envelope model; the model testbench compiles its own copy into its run folder
+build/model/vband_pa_env.osdi: model/vband_pa_env.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || (cat build/model/openvaf.log; exit 1)
+	@test -s $@
+
+model: build/model/vband_pa_env.osdi
+
 # typical corner by hand: s-parameters and the 60 GHz drive sweep
 typ: netlists
 	@mkdir -p build/typ/sp build/typ/drive
@@ -35,7 +43,7 @@ typ: netlists
 	SIGNOFF_DIR=build/typ/drive $(PYTHON) -m vband.drive_post
 
 loadpull: netlists
-	$(PYTHON) benches/loadpull_run.py --fingers $(FINGERS)
+	$(PYTHON) -m vband.loadpull_run --fingers $(FINGERS)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -44,45 +52,74 @@ test: netlists layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # every bench at the corners, and the short benches and drive at the crossings; long, never in CI
+# each corner and bench is its own make target, JOBS of them at once and the long drive runs first,
+# each ngspice run on one thread
 CORNER_NAMES = sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p;}' $(1)
 CORNERS = $(shell $(call CORNER_NAMES,signoff/vband_pa.limits.toml))
 CROSSINGS = $(shell $(call CORNER_NAMES,signoff/crossings/vband_pa_crossings.toml))
 BENCHES = $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p;}' signoff/vband_pa.toml)
 CROSSING_BENCHES := sp kick bias quiescent drive
-CORNER_OUT := build/sim_corners
+CORNER_OUT := build/corners
 JOBS ?= 3
 RECORDS := runs
+CORNER_RUNS = $(foreach corner,$(CORNERS),$(foreach bench,$(BENCHES),$(CORNER_OUT)/vband_pa/$(corner)/$(bench).txt))
+CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CORNER_OUT)/crossings/$(corner)/$(bench).txt))
 
 # one line a run folder: command, corner, netlist kind as signoff reports it, figures; row verdicts below it
-define simulate
-	command="signoff sim $(1) $$bench --corner $$corner --samples 0 -j $(JOBS) --out $(CORNER_OUT)"; \
-	echo "$$command"; rm -rf $(CORNER_OUT); \
-	$$command > $(CORNER_OUT).log 2>&1; code=$$?; \
-	kind=$$(sed -n 's/^Not a sign-off\. \(.*\); runs in .*/\1/p' $(CORNER_OUT).log); \
-	found=0; \
-	for run in $(CORNER_OUT)/spec/$$bench/*/; do \
+# a failed run is written into its record, so every other run still goes ahead
+$(CORNER_OUT)/%.txt:
+	@mkdir -p $(@D); set -- $(subst /, ,$*); corner=$$2; bench=$$3; \
+	case $$1 in crossings) config=signoff/crossings/vband_pa_crossings.toml ;; *) config=signoff/$$1.toml ;; esac; \
+	out=$(CORNER_OUT)/$$1/$$2/$$3; rm -rf $$out; \
+	command="signoff sim $$config $$bench --corner $$corner --samples 0 -j 1 --out $$out"; \
+	echo "$$command"; \
+	$$command > $$out.log 2>&1; code=$$?; \
+	kind=$$(sed -n 's/^Not a sign-off\. \(.*\); runs in .*/\1/p' $$out.log); \
+	found=0; : > $@.part; \
+	for run in $$out/spec/$$bench/*/; do \
 		[ -d "$$run" ] || continue; found=1; \
-		figures=$$(cat $$run/run.log $$run/post.log 2>/dev/null | \
+		figures=$$(cat $$run/run.log $$run/post.log $$run/command.log 2>/dev/null | \
 			sed -n 's/^\([a-z][a-z0-9_]*\) *= *\([-+0-9.eE][-+0-9.eE]*\)\( .*\)\{0,1\}$$/\1=\2/p' | paste -sd ' ' -); \
-		echo "$$command | $$(basename $$run) | $${kind:-no netlist kind reported} | $${figures:-no figures}" >> $(2); \
+		echo "$$command | $$(basename $$run) | $${kind:-no netlist kind reported} | $${figures:-no figures}" >> $@.part; \
 	done; \
-	grep '^row ' $(CORNER_OUT).log | sed 's/^/    /' >> $(2); \
+	grep '^row ' $$out.log | sed 's/^/    /' >> $@.part; \
 	if [ $$code -ne 0 ] || [ -z "$$kind" ] || [ $$found -eq 0 ]; then \
-		echo "$$command | $$corner | failed with exit $$code: $$(tail -1 $(CORNER_OUT).log)" >> $(2); status=1; \
-	fi
-endef
+		echo "$$command | $$corner | failed with exit $$code: $$(tail -1 $$out.log)" >> $@.part; \
+	fi; \
+	mv $@.part $@
 
 corners: netlists layout
-	@status=0; \
-	echo "Benches at the corners, from make corners (command | run | netlist | figures)" > $(RECORDS)/corners.txt; \
-	for corner in $(CORNERS); do for bench in $(BENCHES); do \
-		$(call simulate,signoff/vband_pa.toml,$(RECORDS)/corners.txt); \
-	done; done; \
-	echo "Benches at the crossings, from make corners (command | run | netlist | figures)" > $(RECORDS)/crossings.txt; \
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		$(call simulate,signoff/crossings/vband_pa_crossings.toml,$(RECORDS)/crossings.txt); \
-	done; done; \
-	exit $$status
+	rm -rf $(CORNER_OUT)
+	$(MAKE) -k -j $(JOBS) $(filter %/drive.txt %/model.txt,$(CORNER_RUNS) $(CROSSING_RUNS)) \
+		$(filter-out %/drive.txt %/model.txt,$(CORNER_RUNS) $(CROSSING_RUNS))
+	$(MAKE) corner-records
+
+# the records from the run folders that make corners left
+corner-records:
+	@{ echo "Benches at the corners, from make corners (command | run | netlist | figures)"; \
+		cat $(CORNER_RUNS); } > $(RECORDS)/corners.txt
+	@{ echo "Benches at the crossings, from make corners (command | run | netlist | figures)"; \
+		cat $(CROSSING_RUNS); } > $(RECORDS)/crossings.txt
+	@! grep -h ' | failed with exit ' $(RECORDS)/corners.txt $(RECORDS)/crossings.txt
+
+# tt drive sweep at the deck's hold and at five times its hold and holdmax; long, never in CI
+LONG_HOLD_OUT ?= build/sim_long_hold
+LONG_HOLD_SIM := signoff sim signoff/long_hold/vband_pa_long_hold.toml drive --corner tt --samples 0 -j 1 --at fdrive=60g
+LONG_HOLD_AT = $(shell awk '/^\.param .* hold=/{for(i=1;i<=NF;i++) if($$i~/^(hold|holdmax)=[0-9.]+n$$/){split($$i,a,"=");sub(/n$$/,"",a[2]);printf "--at %s=%gn ",a[1],5*a[2]}}' benches/drive.sp)
+
+long-hold: netlists layout
+	@test "$(words $(LONG_HOLD_AT))" = 4 || { echo "make $@: no hold and holdmax in nanoseconds in benches/drive.sp"; exit 1; }
+	@normal="$(LONG_HOLD_SIM) --out $(LONG_HOLD_OUT)_normal"; long="$(LONG_HOLD_SIM) $(LONG_HOLD_AT)--out $(LONG_HOLD_OUT)_long"; \
+	for run in normal long; do \
+		eval command=\$$$$run; echo "$$command"; \
+		$$command > $(LONG_HOLD_OUT)_$$run.log 2>&1; echo "exit $$?" >> $(LONG_HOLD_OUT)_$$run.log; \
+	done; \
+	$(PYTHON) -m vband.long_hold --record $(RECORDS)/long_hold.txt \
+		--normal "$$normal" $(LONG_HOLD_OUT)_normal --long "$$long" $(LONG_HOLD_OUT)_long
+
+# envelope model against the transistors at 55 and 65 GHz, typical; long, never in CI
+model-band: netlists layout model
+	$(PYTHON) -m vband.model_band --out build/sim_model_band --record $(RECORDS)/model_band.txt
 
 # drawn core: the kit's Nx=2 finger from its KLayout PCell, then one Magic script a cell
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -107,8 +144,9 @@ layout-png: layout
 pex: layout netlists
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml || exit 1; done
 
+# tables and plots from the last sign-off runs in build/signoff and the records in runs/; simulates nothing
 datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+	$(PYTHON) -m vband.datasheet
 
 clean:
 	rm -rf build

@@ -85,25 +85,26 @@ otherwise.
      - One transient from the converged operating point, windows at least 2.5 ns apart on Pout
        and supply current, any failed measure or a sweep short of 6 dB fails the run.
      - ``tests/test_settle.py`` and ``tests/test_drive.py`` (a 1 dB tail of 4.9 ns judged
-       unsettled, a missing window fails). The long-hold rerun is not built yet.
-     - Met for the settle rule, with holds that extend until a step has settled. Long-hold make target
-       open.
+       unsettled, a missing window fails). ``make long-hold`` reruns the tt sweep at five times the
+       hold.
+     - Met. At tt the long hold moves Pout by 0.023 dB at most, Psat by 0.016 dB and peak PAE by
+       0.006 points (runs/long_hold.txt).
    * - DR-8
      - serious
      - Sections fitted between their real networks count two networks twice, or drive a 300 ohm
        port from 50 ohm, so model_gain fails.
      - Each network in exactly one section, each stage run through a passive network with the
        previous section's output impedance.
-     - Model bench prints the sum of section gains; rows ``model_gain`` and ``model_psat``.
-     - Open: the envelope model is not built yet.
+     - Model bench prints the sum of section gains; rows ``model_gain`` and ``model_psat``, and the
+       project row ``model_sections`` (at most 0.2 dB).
+     - Built. The figures at each corner are in the datasheet's tables from the CI run.
    * - DR-9
      - serious
      - With the whole sweep run twice per corner, the critical path is 29 to 43 min, not 12.
      - Budget by critical path, the whole sweep inside the model bench at tt only, faults aimed at
        short benches.
      - ``.ci/run`` timed on a clean clone, each step's wall time recorded in ``runs/ci_timing.txt``.
-     - Recorded in runs/ci_timing.txt for this revision. The model bench and the circuit faults are not
-       built yet.
+     - Recorded in runs/ci_timing.txt for this revision, with the model bench and the planted faults.
    * - DR-10
      - minor
      - The reference HBT's VCE of 1.57 to 1.75 V is above the card's 1.6 V.
@@ -129,20 +130,22 @@ otherwise.
      - A stage input near 7 - j30 ohm costs 1.1 dB to resonate, above the 1.0 dB budget of
        match_in.
      - Network losses budgeted at 1.1, 1.4, 1.4 and 0.8 dB.
-     - A network bench printing each network's loss between its real impedances.
-     - Open: not built yet.
+     - The stage_gain testbench prints each network's loss between the real impedances around it.
+     - Met at tt, slow_hot and fast_cold: match_in 0.70 / 0.64 / 1.00 dB, match_12 1.33 / 1.37 /
+       1.29 dB, match_23 0.51 / 0.50 / 0.63 dB, match_out 0.52 / 0.52 / 0.53 dB (``signoff sim
+       signoff/output_stage.toml stage_gain --corner C --samples 0``).
    * - DR-14
      - minor
      - A model error printed with its sign passes a 1 dB maximum when the model is 3 dB low.
      - Print the absolute error.
-     - ``tests/test_compare.py`` feeds -3 and +3 dB, and both must fail.
-     - Test in place. The model is not built yet.
+     - ``tests/test_compare.py`` and ``tests/test_model.py`` feed -3 and +3 dB, and both must fail.
+     - Met. The model bench prints ``gain_error_db`` and ``psat_error_db`` as absolute values.
    * - DR-15
      - minor
      - A memoryless 60 GHz model is flat while the amplifier droops 2 dB at the band edges.
      - Band-wide records add the corner's S21 as a linear filter.
-     - Model against transistors at 55 and 65 GHz at tt.
-     - Open: the model is not built yet.
+     - Model against transistors at 55 and 65 GHz at tt, ``make model-band``.
+     - Recorded in runs/model_band.txt.
    * - SR-1
      - serious
      - Peak VCE was held only at 60 GHz. A collector load that peaks near a band edge can swing
@@ -232,7 +235,8 @@ and output stage with the rest of the amplifier on its schematic, from ``signoff
      - A 554-line load-pull harness sits in ``benches/``.
      - The harness moves into ``vband/`` with tests.
      - Tree layout.
-     - Open: the harness moves into vband/ with the envelope model revision.
+     - Done. The harness is ``vband/loadpull_run.py`` (``make loadpull``), with its load grid, tuner
+       synthesis, stage netlist and oscillation judgement under ``tests/test_loadpull_run.py``.
    * - RV-8
      - minor
      - The kick rows accepted a ring that only halves in 2.5 ns.

@@ -222,3 +222,14 @@ Coincident pins joined by xschem
 Symptom: in a draft of the bias cell, two transistors of different groups shared a node.
 Cause: xschem joins pins that sit at the same coordinates.
 Fix: wider spacing, and each generated netlist is compared with the intended connections before use.
+
+Driver gain at slow_hot held down by stability at fast_cold
+-----------------------------------------------------------
+Symptom: the driver's own row (at least 7 dB of power gain in place) reads 6.75 dB at slow_hot on the extracted
+driver, and every change that reached 7 dB (22 % more driver current, or a lighter load through match_23)
+brought the amplifier's mu at fast_cold under 1 near 49 to 50 GHz.
+Cause: the driver's gain spreads by about 5 dB between slow_hot and fast_cold, and the gain at fast_cold is
+already at the edge of stability. A steeper temperature law would move gain from the cold to the hot corner, but
+the larger follower tap it needs drops more VBE at every temperature, and the followers are at their largest Nx.
+Fix: none within the present bias cell. The row is recorded as out of reach (runs/driver_gain_1.txt to
+runs/driver_gain_3.txt); the amplifier's own S21 row holds 13.0 dB at slow_hot.

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 import argparse
 import csv
 import math
@@ -13,11 +12,10 @@ from string import Template
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from vband import loadpull, raw
+from vband.power import PowerError, average, dbm, pae, phasor, power
 
-from vband import loadpull, raw  # noqa: E402
-from vband.power import PowerError, average, dbm, pae, phasor, power  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 F0 = 60e9
 OMEGA = 2 * math.pi * F0
@@ -45,7 +43,8 @@ class LoadPullRunError(Exception):
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(description="load-pull of the output stage at 60 GHz")
+    parser = argparse.ArgumentParser(prog="python3 -m vband.loadpull_run",
+                                     description="load-pull of the output stage at 60 GHz")
     parser.add_argument("--fingers", type=int, required=True)
     parser.add_argument("--corners", default="tt,slow_hot,fast_cold")
     parser.add_argument("--grid-step", type=float, default=0.22, help="square grid pitch in Gamma")
@@ -66,24 +65,21 @@ def arguments(argv):
 def gamma_grid(step, radius):
     count = int(radius / step) + 1
     axis = np.arange(-count, count + 1) * step
-    points = [complex(re_, im_) for im_ in axis[::-1] for re_ in axis if abs(complex(re_, im_)) < radius]
-    return points
+    return [complex(real, imaginary) for imaginary in axis[::-1] for real in axis
+            if abs(complex(real, imaginary)) < radius]
 
 
 # stage netlist
 
-def cell_lines():
-    if not CELL_NETLIST.is_file():
-        raise LoadPullRunError(f"{CELL_NETLIST} is missing, netlist xschem/output_stage.sch first")
-    lines = CELL_NETLIST.read_text().splitlines()
+def cell_lines(text, source):
     body = []
-    for line in lines:
+    for line in text.splitlines():
         stripped = line.strip()
         if not stripped or stripped.startswith("*") or stripped.lower().startswith((".end", ".subckt")):
             continue
         body.append(stripped)
     if not body:
-        raise LoadPullRunError(f"{CELL_NETLIST} holds no instances")
+        raise LoadPullRunError(f"{source} holds no instances")
     return body
 
 
@@ -113,8 +109,7 @@ def renumber(lines, old, new):
     return result
 
 
-def stage_netlist(fingers, folder):
-    body = cell_lines()
+def stage_text(body, fingers):
     groups, others = finger_groups(body)
     own = len(groups)
     lines = [".subckt output_stage IN OUT VCC VSS"]
@@ -133,9 +128,16 @@ def stage_netlist(fingers, folder):
         kind = (f"a temporary copy of the cell with {fingers} fingers of the same finger "
                 f"(the cell holds {own}), wire loads scaled to {fingers * WIRE_LOAD_PER_FINGER * 1e15:.2f} fF")
     lines.append(".ends output_stage")
+    return "\n".join(lines) + "\n", kind, groups[1]
+
+
+def stage_netlist(fingers, folder, netlist=CELL_NETLIST):
+    if not netlist.is_file():
+        raise LoadPullRunError(f"{netlist} is missing, netlist xschem/output_stage.sch first")
+    text, kind, finger = stage_text(cell_lines(netlist.read_text(), netlist), fingers)
     path = folder / f"output_stage_{fingers}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path, kind, groups[1]
+    path.write_text(text)
+    return path, kind, finger
 
 
 def reference_lines(finger):
@@ -345,15 +347,20 @@ def residual(time, signal, t_end, periods):
     return float(np.std(signal[keep] - model) / swing) if swing > 0 else 0.0
 
 
+def judge_oscillation(time, signal, t_end, periods):
+    spurious = residual(time, signal, t_end, periods)
+    if spurious > SPURIOUS_LIMIT:
+        raise LoadPullRunError(f"v(out) holds {spurious:.0%} outside the harmonics of 60 GHz "
+                               f"at the step ending {t_end * 1e9:.2f} ns, so the stage oscillates")
+    return spurious
+
+
 def measure(plot, ends, options, vdd, emitters):
     time = plot.get("time")
     steps = []
     for t_end in ends:
         width = options.window * PERIOD
-        spurious = residual(time, plot.get("v(out)"), t_end, options.window)
-        if spurious > SPURIOUS_LIMIT:
-            raise LoadPullRunError(f"v(out) holds {spurious:.0%} outside the harmonics of 60 GHz "
-                                   f"at the step ending {t_end * 1e9:.2f} ns, so the stage oscillates")
+        judge_oscillation(time, plot.get("v(out)"), t_end, options.window)
         v_in = phasor(time, plot.get("v(port)"), F0, t_end, options.window)
         i_in = phasor(time, plot.get("i(vpin)"), F0, t_end, options.window)
         v_load = phasor(time, plot.get("v(load_t)"), F0, t_end, options.window)
@@ -407,7 +414,8 @@ def choose(results, options):
 
 
 def main(argv=None):
-    options = arguments(argv)
+    words = sys.argv[1:] if argv is None else list(argv)
+    options = arguments(words)
     fingers = options.fingers
     corners = [name.strip() for name in options.corners.split(",")]
     for corner in corners:
@@ -449,7 +457,7 @@ def main(argv=None):
     loadpull.draw(table, png)
 
     fits = choose(good, options) if set(corners) == set(CORNERS) else []
-    lines = write_record(options, fingers, corners, netlist_kind, grid, small, good, failures, fits,
+    lines = write_record(words, options, fingers, corners, netlist_kind, grid, small, good, failures, fits,
                          csv_path, png)
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text("\n".join(lines) + "\n")
@@ -458,9 +466,9 @@ def main(argv=None):
         sys.exit(f"loadpull: {len(broken)} of {len(results)} points failed to simulate")
 
 
-def write_record(options, fingers, corners, netlist_kind, grid, small, good, failures, fits, csv_path, png):
-    command = "python3 benches/loadpull_run.py " + " ".join(
-        shlex.quote(word) for word in (sys.argv[1:]))
+def write_record(words, options, fingers, corners, netlist_kind, grid, small, good, failures, fits,
+                 csv_path, png):
+    command = "python3 -m vband.loadpull_run " + " ".join(shlex.quote(word) for word in words)
     lines = [
         f"Load-pull of the output stage at {fingers} fingers, 60 GHz",
         "",

@@ -1,0 +1,20 @@
+* vband_pa cut into the envelope model's three sections, wired as in spice/vband_pa.spice
+* each network belongs to the stage before it, and match_in to the pre-driver
+
+.subckt model_section1 RFIN B2 VCC VB1 VB2 VSS
+LRFIN RFIN rfin_die 20p
+XMIN rfin_die b1 VB1 VSS match_in
+XPRE b1 c1 VCC VSS predriver
+XM12 c1 B2 VCC VB2 VSS match_12
+.ends model_section1
+
+.subckt model_section2 B2 B3 VCC VB3 CORE VSS
+XDRV B2 c2 VCC CORE driver
+XM23 c2 B3 VCC VB3 VSS match_23
+.ends model_section2
+
+.subckt model_section3 B3 RFOUT VCC CORE VSS
+XOUT B3 c3 VCC CORE output_stage
+XMOUT c3 rfout_die VCC VSS match_out
+LRFOUT rfout_die RFOUT 20p
+.ends model_section3

@@ -1,0 +1,278 @@
+vband_pa envelope model, drive sweep of one section at fdrive, staircase set inside the run
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../build/cells/cells.spice
+.include ../spice/vband_pa.spice
+.include model_sections.spice
+* trapezoidal, as in the drive sweep
+.option reltol=1e-4 method=trap
+.param vdd=1.2 iref=0.5m section=3
+.param fdrive=60g start=0.5n ramp=0.1n hold=3n holdmax=20n steps=14 tstep=0.5p
+* first step's open-circuit amplitude, and the compression at which the sweep ends
+.param first=0.01 compression_end=7 compression_step=1.5
+* source network for sections 2 and 3: series r, l, c, with the bias fed through a shunt choke
+* the choke carries a parallel resistor, since alone it resonates with the stage input near 4 GHz and the
+* output stage oscillates there at fast_cold
+.param rsource=20 lsource=50p csource=1p lchoke=5n rchoke=200
+* the termination that closes the cut after the swept section, or before it for an idle stage, as series r, l, c
+.param rterm=15 lterm=1p cterm=0.13p
+* section 1 only: the idle output stage's source network
+.param ridle=70 lidle=1p cidle=0.08p
+.csparam fdrive={fdrive}
+.csparam first={first}
+.csparam start={start}
+.csparam ramp={ramp}
+.csparam hold={hold}
+.csparam holdmax={holdmax}
+.csparam steps={steps}
+.csparam tstep={tstep}
+.csparam compression_end={compression_end}
+.csparam compression_step={compression_step}
+.csparam section={section}
+.csparam tlimit={start+steps*(ramp+holdmax)}
+
+XBIAS iref vcc vb1 vb2 vb3 0 bias_mirror
+LRETURN core 0 3p
+
+* supply through the package lead; the swept section's own feed is sensed
+VSUPPLY supply 0 {vdd}
+LLEAD supply lead 0.5n
+RLEAD lead vcc 0.5
+VSECTION vcc vsection 0
+
+* reference from the 3.3 V rail
+IREF 0 iref {iref}
+RIREF iref 0 1meg
+
+* envelope: open-circuit peak amplitude ramps from v(old) to v(new) over ramp, starting at v(tstart) in ns
+VOLD old 0 dc 0
+VNEW new 0 dc 0
+VTSTART tstart 0 dc {start*1e9}
+BENV env 0 V=v(old)+(v(new)-v(old))*min(max((time-v(tstart)*1n)/{ramp},0),1)
+BSOURCE open 0 V=v(env)*sin(6.283185307*{fdrive}*time)
+
+* the whole circuit stays on the shared supply and emitter return; the chain is cut at the swept
+* section's input and output, and each cut is closed by passive networks at fdrive
+* sense sources at the section's input and output, and on its base feed
+VIN in in_section 0
+VOUT out out_next 0
+
+.if (section == 1)
+RSOURCE open in 50
+VBASE vb1 vb1_section 0
+XS1 in_section out vsection vb1_section vb2 0 model_section1
+XS2 out_next b3 vcc vb3 core 0 model_section2
+RTERM b3 term_l {rterm}
+LTERM term_l term_c {lterm}
+CTERM term_c 0 {cterm}
+* output stage idle, on a source network like the one of section 3
+RIDLE idle_r 0 {ridle}
+LIDLE idle_r idle_l {lidle}
+CIDLE idle_l idle {cidle}
+LIDLECHOKE vb3 idle {lchoke}
+RIDLECHOKE vb3 idle {rchoke}
+XS3 idle rfout vcc core 0 model_section3
+RLOAD rfout 0 50
+.elseif (section == 2)
+* pre-driver idle, its output closed by the driver's input impedance
+RIDLE rfin 0 50
+XS1 rfin b2 vcc vb1 vb2 0 model_section1
+RTERM b2 term_l {rterm}
+LTERM term_l term_c {lterm}
+CTERM term_c 0 {cterm}
+RSOURCE open source_l {rsource}
+LSOURCE source_l source_c {lsource}
+CSOURCE source_c in {csource}
+VBASE vb2 choke 0
+LCHOKE choke in {lchoke}
+RCHOKE choke in {rchoke}
+XS2 in_section out vsection vb3 core 0 model_section2
+XS3 out_next rfout vcc core 0 model_section3
+RLOAD rfout 0 50
+.else
+* pre-driver and driver idle, the driver's output closed by the output stage's input impedance
+RIDLE rfin 0 50
+XS1 rfin b2 vcc vb1 vb2 0 model_section1
+XS2 b2 b3 vcc vb3 core 0 model_section2
+RTERM b3 term_l {rterm}
+LTERM term_l term_c {lterm}
+CTERM term_c 0 {cterm}
+RSOURCE open source_l {rsource}
+LSOURCE source_l source_c {lsource}
+CSOURCE source_c in {csource}
+VBASE vb3 choke 0
+LCHOKE choke in {lchoke}
+RCHOKE choke in {rchoke}
+XS3 in_section out vsection core 0 model_section3
+RLOAD out_next 0 50
+.endif
+
+.control
+set num_threads=1
+set numdgt=12
+save v(env) v(open) v(in) i(vin) v(out) i(vout) i(vsection) i(vbase) i(vsupply)
+
+* compression that the sections after this one add (dB) against the power they are driven with (dBm),
+* from their own sweeps; the sweep's compression counts it, so that every section is swept as far as
+* the whole amplifier takes it
+compose tail_dbm values -200 200
+compose tail_db values 0 0
+
+* staircase as in the drive sweep: 10 dB, then aim for 2.5 dB of compression, then finer steps
+* a step holds until the section's output power and supply current move less than 70 % of the
+* post's settle limits over 2.5 ns
+let omega = 2*pi*$&fdrive
+let window = 30/$&fdrive
+let level = $&first
+let step = 1
+let reference = 0
+let compression = 0
+let compression_before = 0
+let rise_before = 0
+alter vnew dc = $&level
+let step_start = $&start + $&ramp
+let tnext = step_start + $&hold
+stop when time > $&tnext
+tran $&tstep $&tlimit 0 $&tstep
+while step le $&steps
+  let now = time[length(time)-1]
+  let isection = i(vsection) + i(vbase)
+  let cosine = cos(omega*time)
+  let sine = sin(omega*time)
+  let vin_c = v(in)*cosine
+  let vin_s = v(in)*sine
+  let iin_c = i(vin)*cosine
+  let iin_s = i(vin)*sine
+  let vout_c = v(out)*cosine
+  let vout_s = v(out)*sine
+  let iout_c = i(vout)*cosine
+  let iout_s = i(vout)*sine
+  let late_from = now - window
+  let early_to = now - 2.5n
+  let early_from = early_to - window
+  meas tran a1 integ vin_c from=$&late_from to=$&now > /dev/null
+  meas tran a2 integ vin_s from=$&late_from to=$&now > /dev/null
+  meas tran a3 integ iin_c from=$&late_from to=$&now > /dev/null
+  meas tran a4 integ iin_s from=$&late_from to=$&now > /dev/null
+  meas tran b1 integ vout_c from=$&late_from to=$&now > /dev/null
+  meas tran b2 integ vout_s from=$&late_from to=$&now > /dev/null
+  meas tran b3 integ iout_c from=$&late_from to=$&now > /dev/null
+  meas tran b4 integ iout_s from=$&late_from to=$&now > /dev/null
+  meas tran c1 integ vout_c from=$&early_from to=$&early_to > /dev/null
+  meas tran c2 integ vout_s from=$&early_from to=$&early_to > /dev/null
+  meas tran c3 integ iout_c from=$&early_from to=$&early_to > /dev/null
+  meas tran c4 integ iout_s from=$&early_from to=$&early_to > /dev/null
+  meas tran late_i avg isection from=$&late_from to=$&now > /dev/null
+  meas tran early_i avg isection from=$&early_from to=$&early_to > /dev/null
+  * power at the drive frequency, 0.5 Re(V I*) from the window integrals
+  let late_in = 2*(a1*a3+a2*a4)/window^2
+  let late_out = 2*(b1*b3+b2*b4)/window^2
+  let early_out = 2*(c1*c3+c2*c4)/window^2
+  let pout_moved = abs(10*log10(late_out/early_out))
+  let i_moved = abs(late_i-early_i)/late_i
+  let held = now - step_start
+
+  * hold on in 0.5 ns pieces; an unsettled step at holdmax ends the run and the post reports it
+  if (pout_moved ge 0.035 or i_moved ge 0.0035) and held lt $&holdmax
+    let tnext = now + 0.5n
+    delete all
+    stop when time > $&tnext
+    resume
+  else
+    let pin = late_in
+    if $&section eq 1
+      let pin = level^2/400
+    end
+    let gain = 10*log10(late_out/pin)
+    if step eq 1
+      let reference = gain
+    end
+    let pout_dbm = 10*log10(late_out/1m)
+    let last = length(tail_dbm) - 1
+    let tail = tail_db[last]
+    if pout_dbm lt tail_dbm[0]
+      let tail = tail_db[0]
+    end
+    let point = 0
+    while point lt last
+      if pout_dbm ge tail_dbm[point] and pout_dbm lt tail_dbm[point+1]
+        let share = (pout_dbm-tail_dbm[point])/(tail_dbm[point+1]-tail_dbm[point])
+        let tail = tail_db[point] + share*(tail_db[point+1]-tail_db[point])
+      end
+      let point = point + 1
+    end
+    let compression = reference - gain + tail
+    let pin_dbm = 10*log10(pin/1m)
+    echo section $&section step $&step at $&pin_dbm dBm in: gain $&gain dB, compression with the sections after it $&compression dB, held $&held s
+    if pout_moved ge 0.035 or i_moved ge 0.0035
+      echo section $&section step $&step did not settle
+      break
+    end
+    if compression ge $&compression_end or step eq $&steps
+      break
+    end
+
+    let rise = 6
+    if step eq 1
+      let rise = 10
+    end
+    * past 1.9 dB, steps that add about compression_step each, from the last step's slope
+    if compression ge 1.9
+      let rise = 4
+      let slope = (compression - compression_before)/rise_before
+      if slope gt $&compression_step/4
+        let rise = $&compression_step/slope
+      end
+      if rise lt 1
+        let rise = 1
+      end
+    end
+    if compression gt 0.05 and compression lt 1.9
+      let order = 1
+      if compression_before gt 0.05
+        let order = log10(compression/compression_before)/(rise_before/10)
+      end
+      if order lt 1
+        let order = 1
+      end
+      if order gt 2
+        let order = 2
+      end
+      let rise = 10*log10(2.5/compression)/order
+      if rise gt 6
+        let rise = 6
+      end
+      if rise lt 1
+        let rise = 1
+      end
+    end
+
+    let compression_before = compression
+    let rise_before = rise
+    let next = level*10^(rise/20)
+    let ramp_from = (now + 5p)*1e9
+    alter vold dc = $&level
+    alter vnew dc = $&next
+    alter vtstart dc = $&ramp_from
+    let level = next
+    let step = step + 1
+    let step_start = now + 5p + $&ramp
+    let tnext = step_start + $&hold
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+end
+
+* vectors for the post
+let source = v(open)
+let isection = i(vsection)
+let ibase = i(vbase)
+let isup = -i(vsupply)
+let iin = i(vin)
+let iout = i(vout)
+write model_stage.raw env source in iin out iout isection ibase isup
+rusage everything > model_stage_rusage.txt
+.endc
+.end

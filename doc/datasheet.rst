@@ -1,0 +1,225 @@
+pulse-vband
+===========
+
+pulse-vband is a three-stage common-emitter power amplifier for 55 to 65 GHz on IHP SG13G2, built for the
+transmitter of a 60 GHz presence and gesture radar sensor. It is made of npn13G2 heterojunction bipolar
+transistors and runs from one 1.2 V supply. A pre-driver of two fingers, a driver of four and an output stage
+of six are joined by lumped networks of cap_cmim capacitors and inductors with a Q of 15 at 60 GHz. A finger
+is one npn13G2 with Nx=2 and its own rsil emitter ballast, and every stage and the bias reference use this
+same finger as separate instances.
+
+A bias cell sets the current of every stage from one reference current. Each stage is fed by an emitter
+follower, so its base sees a low DC impedance through the shunt inductor of the network before it. The stage
+currents rise in proportion to absolute temperature, which holds a finger's transconductance and narrows the
+gain spread between the corners. The reference, the reference follower and each stage follower are built
+from repeated identical instances, so their mismatch draws average.
+
+The driver and the output stage with their own resistors and decoupling capacitors form the drawn core. The
+matching networks, the inductors, the pre-driver and the bias cell are placed outside it. The core's emitter
+return and each port lead carry a hand-estimated series inductance in the top-level netlist, because the
+extraction holds capacitance only.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Function
+   * - RFIN
+     - input
+     - 50 ohm RF input, AC coupled through the series capacitor of match_in
+   * - RFOUT
+     - output
+     - 50 ohm RF output, DC grounded through the shunt inductor of match_out
+   * - VCC
+     - supply
+     - supply of every stage and of the bias cell, each collector fed through its own feed and cold end
+   * - IREF
+     - input
+     - reference current into the bias cell's 2 VBE node
+   * - VSS
+     - ground
+     - ground and emitter return
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - supply VCC
+     - 1.14 to 1.26 V, 1.2 V nominal
+   * - junction temperature
+     - -40 to 105 C
+   * - reference current IREF
+     - 0.5 mA, from a source with at least 2.1 V of compliance
+   * - source and load
+     - 50 ohm
+
+IREF enters the 2 VBE node of the bias cell, which sits above VCC at the cold corners (the 2 VBE node
+voltage in the testbench figures below). The reference must therefore come from a source that is fed from the
+SoC's 3.3 V I/O rail and holds 2.1 V of compliance. A current source fed from VCC cannot reach that node.
+
+The testbenches drive RFIN from a 50 ohm source, load RFOUT with 50 ohm, and feed VCC through an estimate of
+the package lead. The quiescent power counts VCC and the power drawn from the IREF source at its node
+voltage.
+
+Results
+-------
+
+Every figure below is generated from the sign-off runs by ``make datasheet``, and each names its run and
+its netlist kind. Psat and PAE are held on the transistors at typical and on the envelope model at every
+corner. The rows that CI holds are run at the four corners of the specification. The crossings come from
+``make corners`` and are never run by CI.
+
+.. include:: datasheet_tables.rst
+
+Stability
+---------
+
+The amplifier is unconditionally stable when Rollett mu is at least 1 from 0.1 to 120 GHz at every corner.
+The least mu of each corner and crossing is in the specification rows and the crossings table, and its
+frequency is in the testbench figures. The least value sits at the low end of the sweep, where the
+amplifier has no gain and mu is set by the networks alone. The active minimum lies below the band at
+fast_cold, where the gain is highest, and the mu plot shows its margin.
+
+Port S-parameters can read as stable while a loop inside the amplifier rings, so the kick testbench injects
+a short current pulse into the driver base and measures how far the ringing at the driver and output
+collectors has decayed a few nanoseconds later (rows ``kick_c2`` and ``kick_c3``). The loop below the band
+that the first cut showed at fast_cold is damped at its cause. Every damping branch (driver base, output base
+and output collector) sits behind a 60 GHz trap, so it is resistive below the band and open in it.
+
+The bias cell holds one feedback loop, from the reference finger through the 2 VBE node and the reference
+follower back to the reference base. The reference follower drives only the reference base, and a cap_cmim on
+the 2 VBE node sets the loop's dominant pole. The stage followers and their decouplers hang outside the loop.
+Its phase margin is the row ``bias_loop``. The bias cell is fed by the reference current and holds no
+self-biased loop, so it has no start-up row.
+
+Load-pull and output stage
+--------------------------
+
+The output stage's finger count and load come from load-pull at 60 GHz. The stage was swept over a
+Smith-chart grid at 3, 6 and 8 fingers, Pout and PAE were drawn at tt and slow_hot, and the peak VCE at
+fast_cold. The load-pull choice table gives the rule and the figures of the chosen six fingers. No load at
+any finger count met the whole rule on the first cut, because its stabilising base resistors left too little
+gain at slow_hot and too much swing at fast_cold. Six fingers kept output power in hand for the later
+changes, without the quiescent current of eight fingers and their oscillation at many loads at fast_cold.
+
+.. figure:: loadpull_6.png
+
+   Pout and PAE contours of the six-finger output stage at 60 GHz at tt and slow_hot, and its peak VCE at
+   fast_cold (``make loadpull FINGERS=6``, schematic).
+
+The contours at 3 and 8 fingers are in ``doc/loadpull_3.png`` and ``doc/loadpull_8.png``. The final
+match_out presents the load in the testbench figures (load at the output collector through match_out). The
+peak VCE at fast_cold is now held below the limit by the drive, not by the load. The output base resistors
+were cut and the damping moved into branches behind 60 GHz traps, and the temperature law of the bias
+lowers the gain and the drive at the cold corners.
+
+Layout of the core
+------------------
+
+The driver and the output stage are drawn by short Magic scripts. The fingers stand in one row at a fixed
+pitch with the kit's npn13G2 cell, each with an identical rsil ballast in the same orientation. A common
+emitter bar on the widest available metal runs to the ground return, and the base and collector bars are fed
+from the middle, so every finger sees the same path. The cell's decoupling capacitor and stabilising
+resistors are placed beside the row, and the cell has its own VCC port for them.
+
+.. figure:: driver_layout.png
+
+   The driver, four fingers (``make layout-png``).
+
+.. figure:: output_stage_layout.png
+
+   The output stage, six fingers (``make layout-png``).
+
+Each drawn cell passes DRC and LVS in its own configuration, and the sign-off verdicts table gives the
+result. The output stage carries a planted layout fault, a shorted ballast, which LVS must catch. Every
+locked row is judged with the two cells taken from their extracted layouts, with capacitance only.
+
+Limits not met
+--------------
+
+The rows that are not met are marked in the tables, and each stands in the pending rows with its reason.
+
+The driver's own row, its power gain in place at slow_hot, is out of reach. Three attempts are recorded in
+``runs/driver_gain_1.txt`` to ``runs/driver_gain_3.txt``. More driver current and a lighter load through
+match_23 each raised the gain to the limit but brought mu at fast_cold under 1 below the band. The row is
+the project's own budget for one stage. The amplifier's S21 at slow_hot, which the budget serves, is met.
+
+The stretch row on PAE at typical is not met. PAE, Psat and the gain at slow_hot pull against each other
+through the current density, and the output stage's stabilisation costs in-band gain at every corner.
+
+S21 at slow_hot was the row with the least margin through the design. Its four attempts are in
+``runs/s21_slow_hot.txt``. The first cut missed the limit, the second was rejected for stability on the
+extracted core, and the third and fourth met it.
+
+Until the envelope model is built, its four rows are not measured and stand in the pending rows.
+
+The transistor card is used outside its fitted range in two places. The peak emitter current of a finger at
+saturation (testbench figures) is above the current range that the npn13G2 card is fitted for, and the bias
+followers run with their base-collector junctions forward biased (follower base-collector voltage in the
+testbench figures). No npn follower fed from VCC avoids the latter, and the card is extrapolated for both.
+
+Comparison
+----------
+
+The nearest published design is the wide-band amplifier of Gomha and Langat, "Design and Performance
+Optimization of a Wide Band Millimeter-wave Power Amplifier in 130 nm SiGe BiCMOS Technology" (International
+Journal of Engineering Research and Technology, 2019). It is also a three-stage common-emitter amplifier
+with six emitter fingers a stage and lumped matching, tuned interstage first and outer networks second, from a
+1.2 V supply, in the same foundry's 130 nm SiGe BiCMOS technology. Its figures are simulated at one nominal
+condition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - Ideal lumped networks (Section III, Table 3, case 3)
+     - Foundry capacitors and transmission lines (Section IV)
+     - Comparable with this amplifier
+   * - band
+     - 50 to 65 GHz
+     - 50 to 65 GHz
+     - yes, it contains 55 to 65 GHz
+   * - S21 across the band
+     - 20 dB
+     - not stated
+     - yes, against the least S21 over 55 to 65 GHz at tt
+   * - gain
+     - 21 dB
+     - 14.4 dB
+     - yes, against the transducer gain at 60 GHz and tt
+   * - S11 and S22
+     - -12.5 dB
+     - return loss above 10 dB (Section V)
+     - yes, against the greatest over 55 to 65 GHz at tt
+   * - saturated output power
+     - 7.7 dBm
+     - 6.5 dBm
+     - yes, against Psat at tt
+   * - output power at 1 dB compression
+     - 5.2 dBm
+     - 4.5 dBm
+     - yes, against the drive testbench at tt
+   * - PAE
+     - 32 %
+     - 20.7 %
+     - in part
+
+This amplifier's figures are in the table of figures at typical. The reference's band contains this one and
+its supply is the same, so gain, matching and output power compare directly. The ideal lumped case is an upper bound, since its networks are lossless, while
+this amplifier's inductors have a Q of 15 and its core is extracted. The transmission-line design is the
+closer peer. The PAE figures compare only in part. The reference biases its bases from a fixed 0.85 V with
+no bias cell, while this amplifier's PAE counts the bias cell and the reference current in its DC power and
+is held across the corners, where the output stage's stabilisation and the gain at slow_hot set the current
+density. The reference reports no corners, temperature range, mismatch or quiescent power, so none of those
+is compared.

@@ -83,6 +83,7 @@ own for what it judges.
 | `make layout` | draws the driver and output stage with Magic into `build/layout/`; `make layout-png` redraws `doc/*_layout.png` |
 | `make pex` | extracts the drawn cells to `build/extracted/` through `signoff extract` |
 | `make corners` | every testbench at the four corners, and sp, kick, bias, quiescent and drive at the four crossings, into `runs/corners.txt` and `runs/crossings.txt` |
+| `make long-hold` | the drive sweep at tt with the deck's hold and with five times it, and their difference in Pout and peak PAE, into `runs/long_hold.txt` |
 
 `make datasheet` is not built yet and stops with a message. CI runs `.ci/run`, which installs the Python
 packages (numpy, scipy, scikit-rf, pytest, matplotlib), checks for ngspice, xschem, Magic, signoff and the
