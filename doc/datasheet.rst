@@ -123,6 +123,12 @@ peak VCE at fast_cold is now held below the limit by the drive, not by the load.
 were cut and the damping moved into branches behind 60 GHz traps, and the temperature law of the bias
 lowers the gain and the drive at the cold corners.
 
+The load-pull was run on the first cut's output stage, with 120 ohm base resistors, and was not rerun on
+the stage as built. A short check of the harness on the present six-finger stage (tt, a coarse grid of
+nine loads) judged seven loads as oscillating, because its lossless tuners take away the damping that the
+networks now carry at the base. The contours are therefore a record of the first cut's choice, and the
+present load is judged by the amplifier's own sp and drive testbenches.
+
 Layout of the core
 ------------------
 

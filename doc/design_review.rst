@@ -38,8 +38,8 @@ otherwise.
        slow_hot and fast_cold.
      - sp at slow_hot, slow_cold and fast_cold with stage gains (``runs/sp_corners.txt``), locked
        rows ``s21`` and ``function`` at every corner.
-     - Met on the extracted core: S21 least 13.1 dB at slow_hot and 18.5 dB at slow_cold, transient gain
-       15.2 dB at slow_hot (RV-1, runs/s21_slow_hot.txt).
+     - Met on the extracted core: S21 least 13.0 dB at slow_hot and 18.4 dB at slow_cold, transient gain
+       15.1 dB at slow_hot (RV-1, make corners, runs/corners.txt).
    * - DR-3
      - serious
      - One VBn for ballasted and bare stages runs bare fingers at up to twice their current, and a
@@ -153,7 +153,8 @@ otherwise.
      - The drive bench takes its frequency as a parameter, and a project row holds the peak VCE
        of every HBT at 55 and 65 GHz.
      - Project row ``vce_peak_band`` (drive bench at 55 and 65 GHz, fast_cold).
-     - Met on the extracted core at fast_cold: 1.77 V at 55 GHz and 1.92 V at 65 GHz.
+     - Met on the extracted core at fast_cold: 1.78 V at 55 GHz and 1.88 V at 65 GHz (make corners,
+       runs/corners.txt).
 
 Review of the first cut
 -----------------------
@@ -181,7 +182,7 @@ and output stage with the rest of the amplifier on its schematic, from ``signoff
        Each collector feed has its own cold end. Pre-driver and driver at 1.46 mA a finger.
      - Locked rows ``s21`` and ``function`` at every corner, sp stage gains, kick and mu at fast_cold
        and the crossings. Attempts in ``runs/s21_slow_hot.txt``.
-     - Met: S21 13.1 dB at slow_hot, transient gain 15.2 dB there. S21 at 60 GHz and tt is 23.4 dB,
+     - Met: S21 13.0 dB at slow_hot, transient gain 15.1 dB there (make corners). S21 at 60 GHz and tt is 23.4 dB,
        short of the 25 dB asked for; the stability at fast_cold and the fast-transistor crossing set
        the limit.
    * - RV-2
@@ -191,8 +192,9 @@ and output stage with the rest of the amplifier on its schematic, from ``signoff
      - The sweep ends at 6 dB of compression with 1 dB steps from 2 dB. The drive bench prints each
        stage's lowest and highest VCE at the last step.
      - Locked ``vce_peak``, own ``vce_peak_band``, drive bench per-stage VCE at fast_cold.
-     - Met at fast_cold: peak VCE 1.86 V (output stage), pre-driver 0.83 to 1.71 V, driver 0.62 to
-       1.59 V at 60 GHz, 1.92 V at 65 GHz (output stage, pre-driver 1.84 V).
+     - Met at fast_cold (make corners, runs/corners.txt): peak VCE 1.86 V at 60 GHz (output stage),
+       pre-driver at most 1.71 V and driver 1.59 V, and 1.88 V at 65 GHz (output stage, pre-driver
+       1.81 V).
    * - RV-3
      - serious
      - Fast transistors with slow passives: mu 0.91 near 16 GHz, S22 of -1.8 dB, 0.29 V of ringing
@@ -251,7 +253,8 @@ and output stage with the rest of the amplifier on its schematic, from ``signoff
      - Stage currents rise with absolute temperature from the same IREF. The output stage's loss is
        what mu of 1 at fast_cold and the fast crossing asks for.
      - sp at fast_cold and the crossings, the bias bench against the law, s21 at slow_hot.
-     - mu 1.023 least at every corner in CI and 1.016 near 49 GHz at fast_cold on a run of its own. Each
+     - mu 1.023 least at every corner, set by the networks at 0.1 GHz, and 1.047 at 48.25 GHz, the least
+       near the band, at fast_cold (CI's sp run). Each
        stage current lies within 6.3 % of I0 T / 300.15 K at every corner (runs/bias_corners.txt).
    * - RV-10
      - serious

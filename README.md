@@ -23,6 +23,49 @@ their mismatch draws average. The driver and the output stage are drawn in Magic
 locked row is judged on their extracted netlists. IREF enters the bias cell's 2 VBE node, which sits at 1.5 to 1.76 V, so
 it must come from a source with at least 2.1 V of compliance (the SoC's 3.3 V I/O rail).
 
+## Results
+
+Every row of the specification at every corner, with its netlist kind and the run that made it, is in the
+datasheet (`doc/datasheet.rst` and its generated tables). The figures below come from `signoff run
+signoff/vband_pa.toml`, run by `.ci/run` on a clean clone of this revision. The driver and the output stage
+are simulated from their extracted netlists (capacitance only), and the bias cell, the pre-driver and the
+networks from their schematic and SPICE netlists. Psat and PAE are held on the transistors at tt and on the
+envelope model at every corner.
+
+| Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| S21 least, 55 to 65 GHz | at least 12 dB | 20.8 dB | 13.0 dB | 18.4 dB | 28.3 dB |
+| S11 greatest, 55 to 65 GHz | at most -7 dB | -18.3 dB | -11.5 dB | -20.2 dB | -10.5 dB |
+| S22 greatest, 55 to 65 GHz | at most -6 dB | -13.1 dB | -11.6 dB | -12.5 dB | -14.1 dB |
+| Rollett mu least, 0.1 to 120 GHz | at least 1 | 1.023 | 1.023 | 1.023 | 1.023 |
+| Transient gain at 60 GHz, small drive | at least 12 dB | 23.2 dB | 15.1 dB | 20.9 dB | 31.3 dB |
+| Peak VCE of any HBT up to 6 dB compression, 60 GHz | at most 2.0 V | 1.74 V | 1.68 V | 1.68 V | 1.86 V |
+| Saturated output power, transistors | at least 5 dBm at tt | 9.3 dBm |  |  |  |
+| Peak PAE, transistors | at least 10 % at tt | 14.2 % |  |  |  |
+| Saturated output power, envelope model | at least 5 dBm | 9.5 dBm | 7.2 dBm | not measured | 10.8 dBm |
+| Peak PAE, envelope model | at least 10 % | 14.3 % | 9.8 % (missed) | not measured | 17.0 % |
+| Model gain and Psat against the transistors, tt | at most 1 dB each | 0.01 dB, 0.17 dB | | | |
+| Quiescent DC power | at most 40 mW at tt | 23.7 mW |  |  |  |
+| Bias loop phase margin | at least 45 deg | 85 deg | 86 deg | 85 deg | 85 deg |
+
+The envelope model's figures come from the model testbench's own output at each corner (its figures are
+printed by the command bench, not kept in values.csv when one corner fails). At slow_cold the model testbench
+stops on its fit check, because the driver section's gain rises before it falls there and no Rapp curve
+follows it within 0.3 dB rms. The model's PAE at slow_hot is 9.8 % against the transistors' 10.06 %. These
+rows stand in `signoff/pending`. The driver's own row (at least 7 dB of power gain in place) misses at
+slow_hot with 6.75 dB and is recorded as out of reach after three attempts. Over 20 mismatch samples the
+quiescent power is at most 24.7 mW.
+
+## Sign-off
+
+`signoff` is a tool the project needs. It is the sign-off, and only a last line of SIGNOFF PASS is signed
+off. The project's testbenches, circuits and scripts are judged by it, and the project writes no check of
+its own for what it judges. Rows not met yet stand in `signoff/pending` with their reasons, and CI prints
+that list. The amplifier has no logic, so there is no logic testbench, no flow run and no logic fault. Its
+planted faults are two in circuits (an output-stage follower pull-down tied to VCC, caught by the quiescent
+power row, and an output stage drawn with three fingers, caught by the model's saturated power at
+slow_hot) and one in the layout (a shorted output ballast, caught by LVS).
+
 ## Ports
 
 | Port | Function |
@@ -33,47 +76,7 @@ it must come from a source with at least 2.1 V of compliance (the SoC's 3.3 V I/
 | IREF | 0.5 mA reference current into the bias cell, 2.1 V of compliance |
 | VSS | ground |
 
-## Results
-
-The driver and the output stage are drawn and simulated from their extracted netlists (capacitance only);
-the bias cell, the pre-driver and the networks are simulated from their schematic and SPICE netlists, with
-hand estimates for the core's emitter return and the port leads. The envelope model is not built yet. The
-figures come from `signoff run signoff/vband_pa.toml`, run by `.ci/run` on a clean clone of this revision, at
-the corner named in each column. Rows that are not met stand in `signoff/pending` with their reasons.
-
-| Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| S21 least, 55 to 65 GHz (sp) | at least 12 dB | 20.8 dB | 13.0 dB | 18.4 dB | 28.3 dB |
-| S11 greatest, 55 to 65 GHz (sp) | at most -7 dB | -18.3 dB | -11.5 dB | -20.2 dB | -10.5 dB |
-| S22 greatest, 55 to 65 GHz (sp) | at most -6 dB | -13.1 dB | -11.6 dB | -12.5 dB | -14.1 dB |
-| Rollett mu least, 0.1 to 120 GHz (sp) | at least 1 | 1.023 | 1.023 | 1.023 | 1.023 |
-| Transient gain at 60 GHz, small drive (drive) | at least 12 dB | 23.2 dB | 15.1 dB | 20.9 dB | 31.3 dB |
-| Peak VCE of any HBT up to 6 dB compression, 60 GHz (drive) | at most 2.0 V | 1.74 V | 1.68 V | 1.68 V | 1.86 V |
-| Saturated output power at 60 GHz (drive) | at least 5 dBm at tt | 9.3 dBm | | | |
-| Peak PAE at 60 GHz (drive) | at least 10 % at tt | 14.2 % | | | |
-| Quiescent DC power (quiescent) | at most 40 mW at tt | 23.7 mW | | | |
-| Bias loop phase margin (bias_loop) | at least 45 deg | 85 deg | 86 deg | 85 deg | 85 deg |
-
-Over 10 mismatch samples the least S21 is 19.5 dB at tt and 12.0 dB at slow_hot, and over 20 samples the
-quiescent power is at most 24.7 mW. Over 20 samples at tt the stage currents spread by 18.4 % (pre-driver),
-16.3 % (driver) and 14.6 % (output stage) at three sigma, against 20 %. At fast_cold the peak VCE is 1.78 V
-at 55 GHz and 1.88 V at 65 GHz. The project's own rows also hold at every corner: the kick ringing decays to
-0.0004 or less, every cold end stays under 1.6 ohm over the band, each stage current lies within 6.3 % of
-its temperature law, no bias HBT exceeds 1.19 V of VCE, and the first drive step's gain lies within 0.061 dB
-of S21. Psat and PAE are binding on transistors at tt only, and at the other corners on the envelope model.
-The stretch rows stand at 20.8 dB of S21 (met) and 14.2 % of PAE (missed, 18 % asked), both at tt. The
-drawn cells pass DRC and LVS; the output stage's own row and its planted layout fault pass, and the
-driver's own row (in-place power gain of at least 7 dB) is missed at slow_hot with 6.75 dB and stands in
-`signoff/pending`.
-
-The load-pull contours of the output stage at 3, 6 and 8 fingers are in `doc/loadpull_N.png`, and the
-choice of 6 fingers and a 19.4 ohm load is explained in `runs/loadpull_choice.txt`.
-
 ## Use
-
-`signoff` is a tool the project needs: it is the sign-off, and only a last line of SIGNOFF PASS is signed
-off. The project's own testbenches, circuits and scripts are judged by it; the project writes no check of its
-own for what it judges.
 
 | Command | What it does |
 |---|---|
@@ -83,11 +86,14 @@ own for what it judges.
 | `make layout` | draws the driver and output stage with Magic into `build/layout/`; `make layout-png` redraws `doc/*_layout.png` |
 | `make pex` | extracts the drawn cells to `build/extracted/` through `signoff extract` |
 | `make corners` | every testbench at the four corners, and sp, kick, bias, quiescent and drive at the four crossings, into `runs/corners.txt` and `runs/crossings.txt` |
+| `make model` | compiles the envelope model `model/vband_pa_env.va` with OpenVAF into `build/model/` |
+| `make model-band` | the model against the transistors at 55 and 65 GHz at tt, into `runs/model_band.txt` |
+| `make datasheet` | the datasheet's tables and plots from the runs that CI and `make corners` leave in `build/` |
 | `make long-hold` | the drive sweep at tt with the deck's hold and with five times it, and their difference in Pout and peak PAE, into `runs/long_hold.txt` |
 
-`make datasheet` is not built yet and stops with a message. CI runs `.ci/run`, which installs the Python
-packages (numpy, scipy, scikit-rf, pytest, matplotlib), checks for ngspice, xschem, Magic, signoff and the
-klayout Python module, builds from source and runs `make test`.
+CI runs `.ci/run`, which installs the Python packages (numpy, scipy, scikit-rf, pytest, matplotlib), checks
+for ngspice, OpenVAF, xschem, Magic, signoff and the klayout Python module, builds from source and runs
+`make test`. `make datasheet` runs after `.ci/run` and `make corners` in the same tree.
 
-The tools used are ngspice, xschem, Magic, KLayout's Python module, signoff and Python 3 with the packages
+The tools used are ngspice, OpenVAF, xschem, Magic, KLayout's Python module, signoff and Python 3 with the packages
 above. The PDK is found under `$PDK_ROOT/ihp-sg13g2`.
