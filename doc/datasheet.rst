@@ -102,6 +102,25 @@ the 2 VBE node sets the loop's dominant pole. The stage followers and their deco
 Its phase margin is the row ``bias_loop``. The bias cell is fed by the reference current and holds no
 self-biased loop, so it has no start-up row.
 
+Envelope model
+--------------
+
+``model/vband_pa_env.va`` is a memoryless complex-envelope model at 60 GHz, compiled by OpenVAF. Its ports
+carry the in-phase and quadrature parts of the input and output voltage on 50 ohm, and it draws its supply
+current from VCC and the reference current at the fitted IREF voltage. Three sections are cascaded, each one
+stage with the network after it (match_in joins the pre-driver), so every network is counted once. A section
+has a Rapp power gain (small-signal gain, saturated power, smoothness), a Saleh phase term, and a supply
+current that rises from its quiescent value with the power it is driven with.
+
+The model testbench (``signoff sim signoff/vband_pa.toml model --corner C``) fits every section at the corner
+from a drive sweep of its own stage on the extracted core. The stage is driven through a passive network that
+presents the previous section's output impedance at 60 GHz and is loaded by the next stage, biased and
+terminated, with the other stages idle on the shared supply and emitter return. The section gains at small
+drive must add up to S21 at 60 GHz within 0.2 dB (row ``model_sections``) before the model is compiled and
+swept. At tt the whole transistor amplifier's drive sweep runs beside it, and the errors of gain and Psat are
+printed as absolute values. ``make model-band`` compares model and transistors at 55 and 65 GHz with S21 applied
+ahead of the model as a linear filter (``runs/model_band.txt``).
+
 Load-pull and output stage
 --------------------------
 
@@ -167,7 +186,14 @@ S21 at slow_hot was the row with the least margin through the design. Its four a
 ``runs/s21_slow_hot.txt``. The first cut missed the limit, the second was rejected for stability on the
 extracted core, and the third and fourth met it.
 
-Until the envelope model is built, its four rows are not measured and stand in the pending rows.
+The envelope model misses two things. Its peak PAE at slow_hot is 9.78 % against 10 %, while the
+transistors give 10.06 % there. The model's output power follows the transistors within 0.3 dB, but each
+section's supply current, taken from a stage run behind a linear source network, runs 2 to 3 % above the
+amplifier's (``runs/model.txt``). At slow_cold the model testbench stops on its fit check, because the driver's
+gain rises with drive before it compresses there and a Rapp curve cannot follow that, so the model rows are
+not measured at that corner. For the same reason the planted fault on the model (the output stage drawn with
+three fingers, which gives 4.46 dBm of model Psat at slow_hot) cannot be judged by signoff. These rows stand in
+the pending rows with one recorded attempt, and they are not yet shown to be out of reach.
 
 The transistor card is used outside its fitted range in two places. The peak emitter current of a finger at
 saturation (testbench figures) is above the current range that the npn13G2 card is fitted for, and the bias

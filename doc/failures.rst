@@ -233,3 +233,41 @@ already at the edge of stability. A steeper temperature law would move gain from
 the larger follower tap it needs drops more VBE at every temperature, and the followers are at their largest Nx.
 Fix: none within the present bias cell. The row is recorded as out of reach (runs/driver_gain_1.txt to
 runs/driver_gain_3.txt); the amplifier's own S21 row holds 13.0 dB at slow_hot.
+
+Copied bias sizes do not break the quiescent power
+--------------------------------------------------
+Symptom: planted slips that copy a resistor size from another stage of the bias cell (RP3 sized as RP1 or
+RBR, RFR sized as RS2 or RS3) left the quiescent power at 31 to 40 mW, under the 40 mW row.
+Cause: the stage ballasts and the follower tap limit how far a stage current can move.
+Fix: the planted quiescent fault ties RP3's lower pin to VCC, which gives 51.2 mW at tt.
+
+Model sections short of the amplifier's gain
+--------------------------------------------
+Symptom: the section gains at small drive summed 0.34 to 0.5 dB under S21 at 60 GHz.
+Cause: the stages couple at 60 GHz through the shared supply node and the 3 pH emitter return, which a
+stage run without its neighbours leaves out. Section 1 also read 0.4 dB low when match_23 was closed by the
+output stage's plain input impedance.
+Fix: every stage run keeps all three stages on the shared supply and return, the others idle, and section 1's
+termination is solved from three AC runs so that the driver sees its in-place input impedance.
+
+Output stage oscillating in its model run at fast_cold
+------------------------------------------------------
+Symptom: the first step of section 3's sweep at fast_cold never settled (supply current moving by 15 %).
+Cause: the testbench's 5 nH bias choke resonated with the output stage's input near 4.1 GHz.
+Fix: 200 ohm beside the choke.
+
+Model PAE low at slow_hot
+-------------------------
+Symptom: the model's peak PAE is 9.78 % at slow_hot while the transistors give 10.06 %, with Pout within
+0.3 dB.
+Cause: each section's supply current runs 2 to 3 % high (driver 0.5 mA, output stage 0.7 mA), since a stage
+run sees a linear source network that presents the stage before it at 60 GHz only, so its harmonics and
+rectified base current meet other impedances than in the amplifier.
+Fix: none yet. A softer Rapp law made it worse (9.61 %). The row stands in the pending list.
+
+Driver section at slow_cold follows no Rapp curve
+-------------------------------------------------
+Symptom: the model testbench stops at slow_cold on section 2's fit (0.40 dB rms against 0.3 dB).
+Cause: the driver's gain rises with drive before it compresses there, as its bias rises under the rectified
+base current, and a Rapp curve cannot rise.
+Fix: none yet. The model rows at slow_cold stand in the pending list.

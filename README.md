@@ -62,9 +62,10 @@ quiescent power is at most 24.7 mW.
 off. The project's testbenches, circuits and scripts are judged by it, and the project writes no check of
 its own for what it judges. Rows not met yet stand in `signoff/pending` with their reasons, and CI prints
 that list. The amplifier has no logic, so there is no logic testbench, no flow run and no logic fault. Its
-planted faults are two in circuits (an output-stage follower pull-down tied to VCC, caught by the quiescent
-power row, and an output stage drawn with three fingers, caught by the model's saturated power at
-slow_hot) and one in the layout (a shorted output ballast, caught by LVS).
+planted faults are two in circuits and one in the layout. The output-stage follower pull-down tied to VCC
+is caught by the quiescent power row, and the shorted output ballast by LVS. The output stage drawn with
+three fingers gives 4.46 dBm of model Psat at slow_hot, under the 5 dBm limit, but signoff cannot judge it
+while the model testbench stops at slow_cold without the fault, so it stands in `signoff/pending`.
 
 ## Ports
 
