@@ -98,12 +98,16 @@ def read_values(path):
     return values
 
 
-def read_figures(path):
-    path = Path(path)
+def _text(path):
     try:
-        text = path.read_text()
+        return path.read_text()
     except OSError as error:
         raise RecordError(f"{path}: {error.strerror}") from None
+
+
+def read_figures(path):
+    path = Path(path)
+    text = _text(path)
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
@@ -114,10 +118,7 @@ def read_figures(path):
 
 def read_pending(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError(f"{path}: {error.strerror}") from None
+    text = _text(path)
     pending = {}
     for number_of_line, line in enumerate(text.splitlines(), start=1):
         if not line.strip() or line.lstrip().startswith("#"):
