@@ -11,10 +11,13 @@ vband_pa envelope model, drive sweep of one section at fdrive, staircase set ins
 .param fdrive=60g start=0.5n ramp=0.1n hold=3n holdmax=20n steps=14 tstep=0.5p
 * first step's open-circuit amplitude, and the compression at which the sweep ends
 .param first=0.01 compression_end=7 compression_step=1.5
-* source network for sections 2 and 3: series r, l, c, with the bias fed through a shunt choke
-* the choke carries a parallel resistor, since alone it resonates with the stage input near 4 GHz and the
-* output stage oscillates there at fast_cold
-.param rsource=20 lsource=50p csource=1p lchoke=5n rchoke=200
+* source network for sections 2 and 3: the network before the stage (match_12 or match_23, with its base
+* feed) behind a collector network, r behind a dc block in parallel with c, sized so that it presents the
+* previous section's output impedance at fdrive
+.param rsource=100 cblock=1p cshunt=50f
+* section 1 only: the idle output stage's bias comes through a choke, with a parallel resistor, since alone
+* it resonates with the stage input near 4 GHz and the output stage oscillates there at fast_cold
+.param lchoke=5n rchoke=200
 * the termination that closes the cut after the swept section, or before it for an idle stage, as series r, l, c
 .param rterm=15 lterm=1p cterm=0.13p
 * section 1 only: the idle output stage's source network
@@ -53,20 +56,25 @@ BENV env 0 V=v(old)+(v(new)-v(old))*min(max((time-v(tstart)*1n)/{ramp},0),1)
 BSOURCE open 0 V=v(env)*sin(6.283185307*{fdrive}*time)
 
 * the whole circuit stays on the shared supply and emitter return; the chain is cut at the swept
-* section's input and output, and each cut is closed by passive networks at fdrive
+* section's input, and the stages after it stay driven up to a passive load at fdrive, sensed by VTAIL,
+* so that the sweep ends when that chain, not the section alone, is compressed by compression_end
 * sense sources at the section's input and output, and on its base feed
 VIN in in_section 0
 VOUT out out_next 0
+VTAIL chain load 0
 
 .if (section == 1)
+* the driver closed by the termination that gives it its in-place input impedance, the output stage
+* idle; section 1 and the driver are compressed by compression_end no sooner than the whole amplifier
 RSOURCE open in 50
 VBASE vb1 vb1_section 0
 XS1 in_section out vsection vb1_section vb2 0 model_section1
-XS2 out_next b3 vcc vb3 core 0 model_section2
-RTERM b3 term_l {rterm}
+XS2 out_next chain vcc vb3 core 0 model_section2
+RTERM load term_l {rterm}
 LTERM term_l term_c {lterm}
 CTERM term_c 0 {cterm}
-* output stage idle, on a source network like the one of section 3
+* output stage idle, its input closed by a series branch that, beside the damped choke, presents the
+* driver's output impedance at fdrive
 RIDLE idle_r 0 {ridle}
 LIDLE idle_r idle_l {lidle}
 CIDLE idle_l idle {cidle}
@@ -81,15 +89,14 @@ XS1 rfin b2 vcc vb1 vb2 0 model_section1
 RTERM b2 term_l {rterm}
 LTERM term_l term_c {lterm}
 CTERM term_c 0 {cterm}
-RSOURCE open source_l {rsource}
-LSOURCE source_l source_c {lsource}
-CSOURCE source_c in {csource}
-VBASE vb2 choke 0
-LCHOKE choke in {lchoke}
-RCHOKE choke in {rchoke}
+RSOURCE open source_r {rsource}
+CBLOCK source_r source {cblock}
+CSHUNT source 0 {cshunt}
+XSOURCE source in vcc base_feed 0 match_12
+VBASE vb2 base_feed 0
 XS2 in_section out vsection vb3 core 0 model_section2
-XS3 out_next rfout vcc core 0 model_section3
-RLOAD rfout 0 50
+XS3 out_next chain vcc core 0 model_section3
+RLOAD load 0 50
 .else
 * pre-driver and driver idle, the driver's output closed by the output stage's input impedance
 RIDLE rfin 0 50
@@ -98,26 +105,20 @@ XS2 b2 b3 vcc vb3 core 0 model_section2
 RTERM b3 term_l {rterm}
 LTERM term_l term_c {lterm}
 CTERM term_c 0 {cterm}
-RSOURCE open source_l {rsource}
-LSOURCE source_l source_c {lsource}
-CSOURCE source_c in {csource}
-VBASE vb3 choke 0
-LCHOKE choke in {lchoke}
-RCHOKE choke in {rchoke}
+RSOURCE open source_r {rsource}
+CBLOCK source_r source {cblock}
+CSHUNT source 0 {cshunt}
+XSOURCE source in vcc base_feed 0 match_23
+VBASE vb3 base_feed 0
 XS3 in_section out vsection core 0 model_section3
-RLOAD out_next 0 50
+VJOIN out_next chain 0
+RLOAD load 0 50
 .endif
 
 .control
 set num_threads=1
 set numdgt=12
-save v(env) v(open) v(in) i(vin) v(out) i(vout) i(vsection) i(vbase) i(vsupply)
-
-* compression that the sections after this one add (dB) against the power they are driven with (dBm),
-* from their own sweeps; the sweep's compression counts it, so that every section is swept as far as
-* the whole amplifier takes it
-compose tail_dbm values -200 200
-compose tail_db values 0 0
+save v(env) v(open) v(in) i(vin) v(out) i(vout) v(chain) i(vtail) i(vsection) i(vbase) i(vsupply)
 
 * staircase as in the drive sweep: 10 dB, then aim for 2.5 dB of compression, then finer steps
 * a step holds until the section's output power and supply current move less than 70 % of the
@@ -148,6 +149,10 @@ while step le $&steps
   let vout_s = v(out)*sine
   let iout_c = i(vout)*cosine
   let iout_s = i(vout)*sine
+  let vchain_c = v(chain)*cosine
+  let vchain_s = v(chain)*sine
+  let ichain_c = i(vtail)*cosine
+  let ichain_s = i(vtail)*sine
   let late_from = now - window
   let early_to = now - 2.5n
   let early_from = early_to - window
@@ -159,6 +164,10 @@ while step le $&steps
   meas tran b2 integ vout_s from=$&late_from to=$&now > /dev/null
   meas tran b3 integ iout_c from=$&late_from to=$&now > /dev/null
   meas tran b4 integ iout_s from=$&late_from to=$&now > /dev/null
+  meas tran d1 integ vchain_c from=$&late_from to=$&now > /dev/null
+  meas tran d2 integ vchain_s from=$&late_from to=$&now > /dev/null
+  meas tran d3 integ ichain_c from=$&late_from to=$&now > /dev/null
+  meas tran d4 integ ichain_s from=$&late_from to=$&now > /dev/null
   meas tran c1 integ vout_c from=$&early_from to=$&early_to > /dev/null
   meas tran c2 integ vout_s from=$&early_from to=$&early_to > /dev/null
   meas tran c3 integ iout_c from=$&early_from to=$&early_to > /dev/null
@@ -168,6 +177,7 @@ while step le $&steps
   * power at the drive frequency, 0.5 Re(V I*) from the window integrals
   let late_in = 2*(a1*a3+a2*a4)/window^2
   let late_out = 2*(b1*b3+b2*b4)/window^2
+  let late_chain = 2*(d1*d3+d2*d4)/window^2
   let early_out = 2*(c1*c3+c2*c4)/window^2
   let pout_moved = abs(10*log10(late_out/early_out))
   let i_moved = abs(late_i-early_i)/late_i
@@ -185,26 +195,13 @@ while step le $&steps
       let pin = level^2/400
     end
     let gain = 10*log10(late_out/pin)
+    let chain_gain = 10*log10(late_chain/pin)
     if step eq 1
-      let reference = gain
+      let reference = chain_gain
     end
-    let pout_dbm = 10*log10(late_out/1m)
-    let last = length(tail_dbm) - 1
-    let tail = tail_db[last]
-    if pout_dbm lt tail_dbm[0]
-      let tail = tail_db[0]
-    end
-    let point = 0
-    while point lt last
-      if pout_dbm ge tail_dbm[point] and pout_dbm lt tail_dbm[point+1]
-        let share = (pout_dbm-tail_dbm[point])/(tail_dbm[point+1]-tail_dbm[point])
-        let tail = tail_db[point] + share*(tail_db[point+1]-tail_db[point])
-      end
-      let point = point + 1
-    end
-    let compression = reference - gain + tail
+    let compression = reference - chain_gain
     let pin_dbm = 10*log10(pin/1m)
-    echo section $&section step $&step at $&pin_dbm dBm in: gain $&gain dB, compression with the sections after it $&compression dB, held $&held s
+    echo section $&section step $&step at $&pin_dbm dBm in: gain $&gain dB, compression of the chain to its load $&compression dB, held $&held s
     if pout_moved ge 0.035 or i_moved ge 0.0035
       echo section $&section step $&step did not settle
       break

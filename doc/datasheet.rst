@@ -109,17 +109,31 @@ Envelope model
 carry the in-phase and quadrature parts of the input and output voltage on 50 ohm, and it draws its supply
 current from VCC and the reference current at the fitted IREF voltage. Three sections are cascaded, each one
 stage with the network after it (match_in joins the pre-driver), so every network is counted once. A section
-has a Rapp power gain (small-signal gain, saturated power, smoothness), a Saleh phase term, and a supply
-current that rises from its quiescent value with the power it is driven with.
+has a Rapp power gain (gain at zero drive, saturated power, smoothness) whose gain first takes an early step
+(its size and the input power at its middle), a Saleh phase term, and a supply current that rises from its
+quiescent value with the power it is driven with. The early step follows a stage whose class-A current runs
+out before it saturates, after which the rectified base current raises its bias and the gain holds: the
+driver at slow_cold loses 1.3 dB, holds over 8 dB of drive and then saturates, which one Rapp knee cannot
+follow.
 
 The model testbench (``signoff sim signoff/vband_pa.toml model --corner C``) fits every section at the corner
-from a drive sweep of its own stage on the extracted core. The stage is driven through a passive network that
-presents the previous section's output impedance at 60 GHz and is loaded by the next stage, biased and
-terminated, with the other stages idle on the shared supply and emitter return. The section gains at small
-drive must add up to S21 at 60 GHz within 0.2 dB (row ``model_sections``) before the model is compiled and
-swept. At tt the whole transistor amplifier's drive sweep runs beside it, and the errors of gain and Psat are
-printed as absolute values. ``make model-band`` compares model and transistors at 55 and 65 GHz with S21 applied
-ahead of the model as a linear filter (``runs/model_band.txt``).
+from a drive sweep of its own stage on the extracted core, the three sweeps at once. The pre-driver is driven
+from 50 ohm through match_in. The driver and the output stage are driven through the network before them
+(match_12 or match_23, with its base feed from the bias cell), behind a collector network (a resistor behind
+a dc block, in parallel with a capacitor) sized so that the network presents the previous section's output
+impedance at 60 GHz. Each stage is loaded by the next stage, biased and driven on to a passive load, with the
+other stages idle on the shared supply and emitter return, and its sweep ends when that chain is compressed
+by 8 dB. The section gains at small drive must add up to S21 at 60 GHz within 0.2 dB (row
+``model_sections``) before the model is compiled and swept. At tt the whole transistor amplifier's drive
+sweep runs beside it, and the errors of gain and Psat are printed as absolute values. ``make model-band``
+compares model and transistors at 55 and 65 GHz with S21 applied ahead of the model as a linear filter
+(``runs/model_band.txt``).
+
+The model's supply current at slow_hot runs about 0.65 mA above the output stage's in the amplifier at
+saturation. Driven by the real driver, the output stage draws less current at the same input power than
+driven by a clean sine through a passive network (``runs/pae_model_2.txt``), and no passive source removes
+that difference. Its peak PAE at slow_hot, 10.02 % against the transistors' 10.06 %, is the model row with
+the least margin (``runs/pae_model_3.txt``).
 
 Load-pull and output stage
 --------------------------

@@ -258,16 +258,40 @@ Fix: 200 ohm beside the choke.
 
 Model PAE low at slow_hot
 -------------------------
-Symptom: the model's peak PAE is 9.78 % at slow_hot while the transistors give 10.06 %, with Pout within
+Symptom: the model's peak PAE was 9.78 % at slow_hot while the transistors give 10.06 %, with Pout within
 0.3 dB.
-Cause: each section's supply current runs 2 to 3 % high (driver 0.5 mA, output stage 0.7 mA), since a stage
-run sees a linear source network that presents the stage before it at 60 GHz only, so its harmonics and
-rectified base current meet other impedances than in the amplifier.
-Fix: none yet. A softer Rapp law made it worse (9.61 %). The row stands in the pending list.
+Cause: each section's supply current ran 2 to 3 % high (driver 0.5 mA, output stage 0.7 mA). A stage run saw
+a series branch beside a 5 nH choke that presented the stage before it at 60 GHz only, so its harmonics and
+its base feed met other impedances than in the amplifier. Part of the output stage's excess stays with any
+passive source: driven by the real driver (read from section 2's sweep) it draws 14.5 mA at 0.2 dBm in,
+against 15.1 mA behind a passive network, as the driver's waveform is not a clean sine.
+Fix: sections 2 and 3 are driven through the real match_12 and match_23, base feed included, from a
+collector network (r behind a dc block, in parallel with c) that makes them present the previous section's
+output impedance. PAE at slow_hot is 10.02 % (runs/pae_model_1.txt to runs/pae_model_3.txt).
 
 Driver section at slow_cold follows no Rapp curve
 -------------------------------------------------
-Symptom: the model testbench stops at slow_cold on section 2's fit (0.40 dB rms against 0.3 dB).
-Cause: the driver's gain rises with drive before it compresses there, as its bias rises under the rectified
-base current, and a Rapp curve cannot rise.
-Fix: none yet. The model rows at slow_cold stand in the pending list.
+Symptom: the model testbench stopped at slow_cold on section 2's fit (0.40 dB rms against 0.3 dB).
+Cause: at slow_cold the driver's gain falls by 1.3 dB, holds over 8 dB of drive, then falls steeply: its
+class-A current runs out first, then the rectified base current raises its bias. A Rapp curve has one knee.
+Fix: the AM-AM law takes an early gain step (size and centre fitted, -6 to +3 dB) before its Rapp saturation,
+and the gain at zero drive is fitted within 1 dB of the first step's. Section 2 at slow_cold fits to 0.04 dB
+rms.
+
+AM-AM fit that never finished at fast_cold
+------------------------------------------
+Symptom: with the early step, section 1's fit at fast_cold ended "did not converge from any start".
+Cause: the pre-driver's sweep stops well short of its saturation, so saturated power and smoothness trade
+against each other along a flat valley, and the search used up its default 500 evaluations creeping along
+it (status: maximum number of function evaluations).
+Fix: up to 5000 evaluations; the search then stops on its own tolerance after about 600. The residual gate is
+unchanged.
+
+Model sweeps one after another
+------------------------------
+Symptom: the model testbench took 11 to 19 minutes of CPU in its stage sweeps at one corner in CI, the critical path
+of CI and of the model fault.
+Cause: the sections were swept 3, 2, 1 in turn, each taking its end point from the sweeps after it.
+Fix: every stage run keeps the stages after the swept one driven, up to a passive load, and ends when that
+chain is compressed by 8 dB, so the three sweeps run at once. Section 1's chain ends at the driver, so its
+sweep runs past the whole amplifier's end point, and its fit still stops there.

@@ -4,7 +4,7 @@ import pytest
 from vband import envelope
 from vband.envelope import FitError, Section
 
-TRUE = Section(gain_db=8.0, psat_dbm=10.5, smoothness=1.6, phase_deg=170.0, alpha=-0.3, beta=0.15,
+TRUE = Section(gain_db=8.0, psat_dbm=10.5, smoothness=1.6, early_db=-1.0, pearly_dbm=-10.0, phase_deg=170.0, alpha=-0.3, beta=0.15,
                iq=7e-3, idrive=15e-3, pknee_dbm=-2.0, order_low=1.2, order_high=0.25)
 
 
@@ -20,6 +20,26 @@ def test_rapp_is_linear_at_small_drive_and_saturates():
     assert 10 * np.log10(pout[1] / 1e-3) == pytest.approx(10.0, abs=1e-3)
 
 
+def test_early_step_takes_the_gain_down_before_saturation():
+    # 20 dB above the step's middle it is 99 % done, and 33 dB under saturation Rapp has not begun
+    pin = np.array([1e-12, 1e-4, 1.0])
+    gain = 10 * np.log10(envelope.rapp(pin[:2], 8.0, 30.0, 2.0, -1.5, -30.0) / pin[:2])
+    assert gain[0] == pytest.approx(8.0, abs=1e-3)
+    assert gain[1] == pytest.approx(8.0 + 10 * np.log10(1 + (10 ** -0.15 - 1) * 100 / 101), abs=1e-3)
+    assert 10 * np.log10(envelope.rapp(pin[2:], 8.0, 10.0, 2.0, -1.5, -30.0)[0] / 1e-3) == pytest.approx(10.0, abs=1e-3)
+
+
+def test_gain_that_falls_holds_and_falls_again_is_followed():
+    # a class-A stage short of current at the cold corner: gain falls by 1.3 dB, holds, then saturates
+    levels = np.array([-30, -20, -14, -10, -8.5, -4.7, -0.8, 1.8, 3.5])
+    shaped = Section(**{**vars(TRUE), "psat_dbm": 11.0, "smoothness": 12.0, "early_db": -1.4, "pearly_dbm": -12.0})
+    pin, pout, phase, current = _sweep(shaped, levels)
+    section, residuals = envelope.fit(pin, pout, phase, current, TRUE.iq)
+    assert not residuals.failures()
+    assert residuals.pout_rms_db < 0.01
+    assert section.early_db == pytest.approx(-1.4, abs=0.05)
+
+
 def test_saleh_starts_at_the_small_signal_phase():
     assert envelope.saleh(0.0, 12.0, -0.3, 0.1) == pytest.approx(12.0)
     square = 2 * 50 * 1e-3
@@ -30,10 +50,12 @@ def test_synthetic_section_is_recovered():
     levels = [-22, -12, -6, 0, 4, 5.5, 7, 8.5, 10, 11.5]
     section, residuals = envelope.fit(*_sweep(TRUE, levels), TRUE.iq)
     assert not residuals.failures()
-    # gain and phase are the first step's, which sits 30 dB below saturation
-    assert section.gain_db == pytest.approx(TRUE.gain_db, abs=1e-3)
+    # the phase is the first step's, which sits 30 dB below saturation; the gain is fitted
+    assert section.gain_db == pytest.approx(TRUE.gain_db, abs=0.01)
     assert section.psat_dbm == pytest.approx(TRUE.psat_dbm, abs=0.02)
     assert section.smoothness == pytest.approx(TRUE.smoothness, rel=0.02)
+    assert section.early_db == pytest.approx(TRUE.early_db, abs=0.02)
+    assert section.pearly_dbm == pytest.approx(TRUE.pearly_dbm, abs=0.3)
     assert section.phase_deg == pytest.approx(TRUE.phase_deg, abs=0.05)
     assert section.alpha == pytest.approx(TRUE.alpha, rel=0.02)
     assert section.beta == pytest.approx(TRUE.beta, rel=0.05)

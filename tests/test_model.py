@@ -67,13 +67,6 @@ def test_fill_sets_parameters_and_drops_the_decks_own_models(tmp_path):
         model.fill(template, {"missing": 1.0}, "header.spice", "cells.spice")
 
 
-def test_fill_sets_control_vectors(tmp_path):
-    template = tmp_path / "deck.sp"
-    template.write_text("title line\n.control\ncompose tail_db values 0 0\n.endc\n.end\n")
-    text = model.fill(template, {"tail_db": [-21.5, 0, 1.5, 7]})
-    assert "compose tail_db values (-21.5) 0 1.5 7" in text.splitlines()
-
-
 @pytest.mark.parametrize("impedance", [21 + 13j, 61 - 35j, 13 - 0.5j, 50 + 0j])
 def test_series_branch_presents_its_impedance(impedance):
     resistance, inductance, capacitance = model.series(impedance, F0)
@@ -90,13 +83,35 @@ def test_source_with_choke_presents_the_output_impedance():
     assert 1 / (1 / branch + 1 / choke) == pytest.approx(target)
 
 
-def test_open_circuit_amplitude_delivers_the_power():
-    presented, zin, pin = 61 - 35j, 13 - 20j, 1e-4
-    amplitude = model.open_circuit(pin, zin, presented, F0)
-    branch, choke = model.source_branch(presented, F0), model.choke(F0)
-    thevenin = amplitude * choke / (branch + choke)
-    current = thevenin / (presented + zin)
-    assert 0.5 * abs(current) ** 2 * zin.real == pytest.approx(pin)
+def test_collector_network_presents_its_impedance():
+    impedance = 18.6 - 38j
+    resistance, block, capacitance = model.collector(impedance, F0)
+    omega = 2 * math.pi * F0
+    presented = 1 / (1 / (resistance + 1 / (1j * omega * block)) + 1j * omega * capacitance)
+    assert presented == pytest.approx(impedance)
+    with pytest.raises(ModelError):
+        model.collector(20 + 30j, F0)
+
+
+def test_source_behind_a_network_delivers_the_power():
+    # a reciprocal network as a z-matrix, the collector network at its far end, the stage at its near end
+    z11, z12, z22 = 30 + 40j, -15j, 20 + 25j
+    source, zin, pin = 45 - 10j, 13 - 20j, 1e-4
+    trials = [50 + 0j, 100 + 0j, 50 + 50j]
+    coefficients = model.mobius(trials, [z22 - z12 * z12 / (z11 + zt) for zt in trials])
+    found11, found21 = model.two_port(coefficients)
+    assert found11 == pytest.approx(z11)
+    assert found21 == pytest.approx(abs(z12))
+    presented = z22 - z12 * z12 / (z11 + source)
+    amplitude = model.open_circuit(pin, zin, presented, source, found11, found21, F0)
+    # nodal solution: the ideal source through r and its block into the far end, c across it
+    resistance, block, capacitance = model.collector(source, F0)
+    omega = 2 * math.pi * F0
+    y = np.linalg.inv(np.array([[z11, z12], [z12, z22]]))
+    branch = 1 / (resistance + 1 / (1j * omega * block))
+    nodal = y + np.array([[branch + 1j * omega * capacitance, 0], [0, 1 / zin]])
+    voltage = np.linalg.solve(nodal, np.array([branch * amplitude, 0]))[1]
+    assert 0.5 * abs(voltage / zin) ** 2 * zin.real == pytest.approx(pin)
 
 
 def test_active_impedance_has_no_passive_network():
@@ -153,9 +168,9 @@ def test_model_rows_stop_at_six_db_of_compression():
 
 
 def test_compiled_model_follows_the_laws(tmp_path):
-    sections = [envelope.Section(7.2, 11.0, 1.5, 170.0, -0.2, 0.1, 3e-3, 5e-3, -8.0, 1.0, 0.3),
-                envelope.Section(7.9, 10.0, 1.3, -40.0, -0.3, 0.2, 6e-3, 10e-3, -3.0, 1.1, 0.3),
-                envelope.Section(8.1, 10.9, 1.25, 171.0, -0.3, 0.14, 7.2e-3, 15e-3, -2.0, 1.2, 0.22)]
+    sections = [envelope.Section(7.2, 11.0, 1.5, 0.0, 0.0, 170.0, -0.2, 0.1, 3e-3, 5e-3, -8.0, 1.0, 0.3),
+                envelope.Section(7.9, 10.0, 1.3, -1.2, -12.0, -40.0, -0.3, 0.2, 6e-3, 10e-3, -3.0, 1.1, 0.3),
+                envelope.Section(8.1, 10.9, 1.25, 0.4, -5.0, 171.0, -0.3, 0.14, 7.2e-3, 15e-3, -2.0, 1.2, 0.22)]
     point = model.SmallSignal(F0, 1 + 0j, 0j, 0j, 0j, 0j, (0, 0, 0), -40.0,
                               {"isup": 20e-3, "ic1": 3e-3, "ic2": 6e-3, "ic3": 7.2e-3, "ib1": 0, "ib2": 0,
                                "ib3": 0, "vref": 1.6, "piref": 0.8e-3})
@@ -175,3 +190,17 @@ def test_make_builds_the_model(tmp_path):
     result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     assert (ROOT / "build" / "model" / "vband_pa_env.osdi").is_file()
+
+
+def test_singular_matrix_stands_unless_stepping_solved_it(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Warning: singular matrix:  check nodes a and b\n\nNote: Starting dynamic gmin stepping\n"
+                   "Note: Dynamic gmin stepping completed\n\nNo. of Data Rows : 1\n")
+    model.check_log(log)
+    log.write_text("Warning: singular matrix:  check nodes a and b\n\nNote: Starting dynamic gmin stepping\n"
+                   "Warning: Dynamic gmin stepping failed\n")
+    with pytest.raises(ModelError):
+        model.check_log(log)
+    log.write_text("doAnalyses: TRAN:  Timestep too small\nWarning: singular matrix:  check nodes a and b\n")
+    with pytest.raises(ModelError):
+        model.check_log(log)

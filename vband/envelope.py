@@ -23,8 +23,16 @@ def amplitude_squared(power_w):
     return 2 * R0 * np.asarray(power_w, dtype=float)
 
 
-def rapp(pin_w, gain_db, psat_dbm, smoothness):
-    gain = 10 ** (gain_db / 10)
+def early(pin_w, early_db, pearly_dbm):
+    # gain step of early_db, half done at pearly_dbm in, that a stage takes well before it saturates: the
+    # class-A current running out, then the rectified base current raising the bias
+    ratio = np.asarray(pin_w, dtype=float) / (1e-3 * 10 ** (pearly_dbm / 10))
+    return 1 + (10 ** (early_db / 10) - 1) * ratio / (1 + ratio)
+
+
+def rapp(pin_w, gain_db, psat_dbm, smoothness, early_db=0.0, pearly_dbm=0.0):
+    # Rapp saturation of the linear output, whose gain takes the early step first
+    gain = 10 ** (gain_db / 10) * early(pin_w, early_db, pearly_dbm)
     psat = 1e-3 * 10 ** (psat_dbm / 10)
     linear = gain * np.asarray(pin_w, dtype=float)
     return linear / (1 + (linear / psat) ** smoothness) ** (1 / smoothness)
@@ -46,6 +54,8 @@ class Section:
     gain_db: float
     psat_dbm: float
     smoothness: float
+    early_db: float
+    pearly_dbm: float
     phase_deg: float
     alpha: float
     beta: float
@@ -56,7 +66,7 @@ class Section:
     order_high: float
 
     def pout(self, pin_w):
-        return rapp(pin_w, self.gain_db, self.psat_dbm, self.smoothness)
+        return rapp(pin_w, self.gain_db, self.psat_dbm, self.smoothness, self.early_db, self.pearly_dbm)
 
     def phase(self, pin_w):
         return saleh(pin_w, self.phase_deg, self.alpha, self.beta)
@@ -97,19 +107,33 @@ def _checked(pin_w, pout_w, phase_deg, current_a):
     return [values[order] for values in arrays]
 
 
-def fit_amam(pin_w, pout_w, gain_db):
-    # the small-signal gain is the first step's; saturation and smoothness are fitted, the smoothness
-    # no softer than 1, since below it the compiled model's gain has an unbounded slope at zero drive
-    measured_db = 10 * np.log10(pout_w)
+def fit_amam(pin_w, pout_w):
+    # gain at zero drive, saturation, smoothness and the early step are fitted: the gain within 1 dB of the
+    # first step's, the smoothness no softer than 1, since below it the compiled model's gain has an
+    # unbounded slope at zero drive, and the early step within -6 to +3 dB; the fit starts from a plain
+    # Rapp curve and from a step centred on each drive level, and keeps the best; where the sweep stops
+    # short of saturation the saturation is ill-defined and the search creeps, hence the evaluations
+    measured_dbm = 10 * np.log10(pout_w / 1e-3)
+    pin_dbm = 10 * np.log10(pin_w / 1e-3)
+    first_db = measured_dbm[0] - pin_dbm[0]
 
     def residual(parameters):
-        return 10 * np.log10(rapp(pin_w, gain_db, *parameters)) - measured_db
+        return 10 * np.log10(rapp(pin_w, *parameters) / 1e-3) - measured_dbm
 
-    start = [measured_db.max() + 1.0, 2.0]
-    result = least_squares(residual, start, bounds=([-40, 1], [40, 20]), x_scale=[1, 0.5])
-    if not result.success:
-        raise FitError(f"AM-AM fit did not converge: {result.message}")
-    return result.x, result.fun
+    lower = [first_db - 1, -40, 1, -6, pin_dbm.min() - 10]
+    upper = [first_db + 1, 40, 20, 3, pin_dbm.max() + 10]
+    top = measured_dbm.max() + 1.0
+    starts = [[first_db, top, 2.0, 0.0, float(np.median(pin_dbm))]]
+    starts += [[first_db, top, 2.0, step, level] for level in pin_dbm for step in (-1.0, 0.5)]
+    best = None
+    for start in starts:
+        result = least_squares(residual, start, bounds=(lower, upper), x_scale=[0.1, 1, 0.5, 0.5, 3],
+                               max_nfev=5000)
+        if result.success and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise FitError("AM-AM fit did not converge from any start")
+    return best.x, best.fun
 
 
 def fit_ampm(pin_w, phase_deg, phase0_deg):
@@ -154,11 +178,10 @@ def fit(pin_w, pout_w, phase_deg, current_a, iq):
     if not iq > 0:
         raise FitError(f"quiescent current {iq} A is not positive")
     phase_deg = np.degrees(np.unwrap(np.radians(phase_deg)))
-    gain_db = 10 * math.log10(pout_w[0] / pin_w[0])
-    amam, pout_error = fit_amam(pin_w, pout_w, gain_db)
+    amam, pout_error = fit_amam(pin_w, pout_w)
     ampm, phase_error = fit_ampm(pin_w, phase_deg, phase_deg[0])
     law, supply_error = fit_supply(pin_w, current_a, iq)
-    section = Section(gain_db, *amam, phase_deg[0], *ampm, iq, *law)
+    section = Section(*amam, phase_deg[0], *ampm, iq, *law)
     residuals = Residuals(float(np.sqrt(np.mean(pout_error ** 2))), float(np.abs(pout_error).max()),
                           float(np.sqrt(np.mean(phase_error ** 2))), float(np.abs(phase_error).max()),
                           float(np.sqrt(np.mean(supply_error ** 2))), float(np.abs(supply_error).max()))

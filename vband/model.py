@@ -20,16 +20,16 @@ BENCHES = ROOT / "benches"
 SOURCE = ROOT / "model" / "vband_pa_env.va"
 R0 = 50.0
 PERIODS = 30
-PROCESSES = 4
+PROCESSES = 6
 SECTIONS = (1, 2, 3)
 
-# bench networks: the bias reaches a driven stage through a damped choke, and every series branch has a
-# dc block
+# bench networks: the idle output stage of section 1's sweep takes its bias through a damped choke, and
+# every series branch has a dc block
 CHOKE_H = 5e-9
 CHOKE_OHM = 200.0
 BLOCK_F = 1e-12
 
-# every section is swept until it and the sections after it are compressed past the whole amplifier's
+# every section is swept until the stages it drives are compressed past the whole amplifier's
 # end point by the spare
 SPARE_DB = 1.0
 COMPRESSION_DB = drive.COMPRESSION_DB
@@ -102,15 +102,10 @@ def fill(template, params, header=None, netlist=None, osdi=None):
             line = f"pre_osdi {osdi}"
         elif keyword == ".param":
             line = re.sub(r"\b(\w+)=(\S+)", swap, line)
-        elif keyword == "compose" and len(words) > 2 and words[1] in params and words[2] == "values":
-            found.add(words[1])
-            # ngspice reads "1 -2" as a difference, so negative values go in parentheses
-            line = f"compose {words[1]} values " + " ".join(
-                f"({_number(value)})" if value < 0 else _number(value) for value in params[words[1]])
         text.append(line)
     missing = set(params) - found
     if missing:
-        raise ModelError(f"{template}: no .param or compose for {', '.join(sorted(missing))}")
+        raise ModelError(f"{template}: no .param for {', '.join(sorted(missing))}")
     return "\n".join(text) + "\n"
 
 
@@ -119,10 +114,21 @@ def check_log(path):
         text = Path(path).read_text(errors="replace")
     except OSError as error:
         raise ModelError(f"{path}: {error.strerror}") from None
-    for line in text.splitlines():
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
         for pattern in ERRORS:
-            if re.search(pattern, line, re.IGNORECASE):
+            if re.search(pattern, line, re.IGNORECASE) and not recovered(lines, number):
                 raise ModelError(f"{path}: {line.strip()}")
+
+
+def recovered(lines, number):
+    # a singular matrix at an operating point's first Newton run, after which ngspice's gmin or source
+    # stepping completes, has been solved round; any other one stands
+    if not re.search(r"singular matrix", lines[number], re.IGNORECASE):
+        return False
+    following = [line.strip() for line in lines[number + 1:number + 6] if line.strip()]
+    return (len(following) >= 2 and re.fullmatch(r"Note: Starting (dynamic gmin|source) stepping", following[0])
+            is not None and re.fullmatch(r"Note: (Dynamic gmin|Source) stepping completed", following[1]) is not None)
 
 
 RUNNING = set()
@@ -174,6 +180,25 @@ def series(impedance, frequency):
     return impedance.real, 0.0, -1 / (omega * impedance.imag)
 
 
+def collector(impedance, frequency):
+    # a collector as it is: r in parallel with c, the r behind a 1 pF dc block, so that its impedance at the
+    # harmonics falls as a collector's does; only a capacitive one can be drawn so
+    omega = 2 * math.pi * frequency
+    admittance = 1 / impedance
+    block = 1 / (omega * BLOCK_F)
+    if not (admittance.real > 0 and admittance.imag > 0):
+        raise ModelError(f"{impedance:.4g} ohm is no collector: r in parallel with c presents it only with a "
+                         "positive real part and a capacitive reactance")
+    root = 1 / admittance.real ** 2 - 4 * block ** 2
+    if root < 0:
+        raise ModelError(f"{impedance:.4g} ohm leaves no room for the dc block")
+    resistance = (1 / admittance.real + math.sqrt(root)) / 2
+    capacitance = (admittance.imag - block / (resistance ** 2 + block ** 2)) / omega
+    if not capacitance > 0:
+        raise ModelError(f"{impedance:.4g} ohm leaves no room for the dc block")
+    return resistance, BLOCK_F, capacitance
+
+
 def choke(frequency):
     return 1 / (1 / (1j * 2 * math.pi * frequency * CHOKE_H) + 1 / CHOKE_OHM)
 
@@ -183,10 +208,23 @@ def source_branch(presented, frequency):
     return 1 / (1 / presented - 1 / choke(frequency))
 
 
-def open_circuit(pin_w, zin, presented, frequency):
-    # source amplitude that delivers pin_w into zin through the series branch and the choke
+def two_port(coefficients):
+    # the network's z11 and |z21| from its map zin = (a zt + b) / (c zt + 1) at the other end: with
+    # c = 1/z11, a = z22/z11 and b = (z11 z22 - z12 z21)/z11, and z12 = z21 as it is passive and reciprocal
+    a, b, c = coefficients
+    if c == 0:
+        raise ModelError("the network's map has no z11")
+    return 1 / c, math.sqrt(abs(a - b * c)) / abs(c)
+
+
+def open_circuit(pin_w, zin, presented, source, z11, z21, frequency):
+    # amplitude of the ideal source behind the collector network (r and its block, c across the far end)
+    # that delivers pin_w into zin through the network
     thevenin = math.sqrt(2 * pin_w * abs(presented + zin) ** 2 / zin.real)
-    return thevenin * abs(source_branch(presented, frequency) + choke(frequency)) / abs(choke(frequency))
+    resistance, block, capacitance = collector(source, frequency)
+    omega = 2 * math.pi * frequency
+    divider = abs(1 + 1j * omega * capacitance * (resistance + 1 / (1j * omega * block)))
+    return thevenin * abs(source + z11) / z21 * divider
 
 
 def mobius(terminations, impedances):
@@ -371,8 +409,10 @@ def needed_input(points, after=None):
     return 1e-3 * 10 ** (level / 10)
 
 
-def stage_params(section, point, load, corner):
-    # section 1 closes match_23 with the termination that gives the driver its in-place input impedance
+def stage_params(section, point, load, source, corner):
+    # section 1 closes match_23 with the termination that gives the driver its in-place input impedance;
+    # sections 2 and 3 are driven through the network before them (match_12, match_23) from a collector
+    # network that makes it present the previous section's output impedance
     frequency = point.frequency
     params = {"vdd": corner.vdd, "section": section, "fdrive": frequency, "lchoke": CHOKE_H,
               "rchoke": CHOKE_OHM, "compression_end": COMPRESSION_DB + SPARE_DB}
@@ -383,13 +423,41 @@ def stage_params(section, point, load, corner):
     else:
         termination = point.zin2 if section == 2 else point.zin3
         presented, zin = (point.zout1, point.zin2) if section == 2 else (point.zout2, point.zin3)
+        impedance, z11, z21 = source
         gain = sum(point.gains_db[:section - 1])
         pin = 1e-3 * 10 ** ((point.first_dbm + gain) / 10)
-        params["first"] = open_circuit(pin, zin, presented, frequency)
-        params.update(zip(("rsource", "lsource", "csource"), series(source_branch(presented, frequency),
-                                                                   frequency)))
+        params["first"] = open_circuit(pin, zin, presented, impedance, z11, z21, frequency)
+        params.update(zip(("rsource", "cblock", "cshunt"), collector(impedance, frequency)))
     params.update(zip(("rterm", "lterm", "cterm"), series(termination, frequency)))
     return params
+
+
+SOURCE_TRIALS = ((50.0, 1e-12, 1e-12), (100.0, 1e-12, 1e-12), (50.0, 150e-12, 1e-12))
+
+
+def source_networks(corner, point, folder):
+    # the impedance behind match_12 and match_23 at which each presents the output impedance of the
+    # section before it, from three trial impedances
+    frequency = point.frequency
+    omega = 2 * math.pi * frequency
+    params = {"vdd": corner.vdd, "fdrive": frequency}
+    trials = []
+    for number, (resistance, inductance, capacitance) in enumerate(SOURCE_TRIALS, 1):
+        params.update({f"rtrial{number}": resistance, f"ltrial{number}": inductance,
+                       f"ctrial{number}": capacitance})
+        trials.append(resistance + 1j * omega * inductance + 1 / (1j * omega * capacitance))
+    simulate(folder, "model_source", fill(BENCHES / "model_source.sp", params, corner.header, corner.netlist))
+    names = [f"z{network}{number}" for network in (12, 23) for number in (1, 2, 3)]
+    values = _vectors(folder / "model_source.raw", names, "z121")
+    sources = {}
+    for section, network, presented in ((2, 12, point.zout1), (3, 23, point.zout2)):
+        coefficients = mobius(trials, [values[f"z{network}{number}"] for number in (1, 2, 3)])
+        impedance = termination_for(presented, coefficients)
+        if not impedance.real > 0:
+            raise ModelError(f"match_{network} presents {presented:.4g} ohm only from {impedance:.4g} ohm, "
+                             "which no passive source is")
+        sources[section] = (impedance, *two_port(coefficients))
+    return sources
 
 
 def driver_termination(corner, point, folder):
@@ -405,17 +473,9 @@ def driver_termination(corner, point, folder):
     return termination_for(point.zin2, coefficients)
 
 
-def tail_table(points, after=None, step_db=0.5):
-    # what the sections from this one on add to the compression, against this one's input in dBm
-    levels = sorted(dbm(point.pin_w) for point in points)
-    grid = np.arange(levels[0], levels[-1] + step_db, step_db)
-    return list(grid), list(chain(points, after)(grid))
-
-
-def sweep_stage(section, corner, point, load, tail, folder):
-    params = stage_params(section, point, load, corner)
-    if tail is not None:
-        params["tail_dbm"], params["tail_db"] = tail
+def sweep_stage(section, corner, point, load, sources, folder):
+    params = stage_params(section, point, load.result() if section == 1 else None,
+                          sources.result()[section] if section > 1 else None, corner)
     simulate(folder, "model_stage", fill(BENCHES / "model_stage.sp", params, corner.header, corner.netlist))
     points = stage_points(folder / "model_stage.raw", section, point.frequency)
     return points, cpu_seconds(folder / "model_stage_rusage.txt")
@@ -584,13 +644,16 @@ def fit_sections(sweeps, point):
 
 
 def sweep_sections(corner, point, pool, folder):
-    # section 3 first, then each section before it with the compression the sections after it add
+    # the three sweeps at once: each ends when the stages driven after it are compressed too, so none
+    # waits for another's result; section 1 waits only for the driver's termination, sections 2 and 3
+    # for their source impedances
     load = pool.submit(driver_termination, corner, point, folder / "load")
+    sources = pool.submit(source_networks, corner, point, folder / "source")
+    runs = {number: pool.submit(sweep_stage, number, corner, point, load, sources, folder / f"section{number}")
+            for number in reversed(SECTIONS)}
     sweeps, cpu = {}, {}
-    sweeps[3], cpu[3] = sweep_stage(3, corner, point, None, None, folder / "section3")
-    sweeps[2], cpu[2] = sweep_stage(2, corner, point, None, tail_table(sweeps[3]), folder / "section2")
-    sweeps[1], cpu[1] = sweep_stage(1, corner, point, load.result(), tail_table(sweeps[2], chain(sweeps[3])),
-                                    folder / "section1")
+    for number in SECTIONS:
+        sweeps[number], cpu[number] = runs[number].result()
     return sweeps, cpu
 
 
