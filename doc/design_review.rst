@@ -97,7 +97,11 @@ otherwise.
        previous section's output impedance.
      - Model bench prints the sum of section gains; rows ``model_gain`` and ``model_psat``, and the
        project row ``model_sections`` (at most 0.2 dB).
-     - Built. The figures at each corner are in the datasheet's tables from the CI run.
+     - Met. Sections 2 and 3 are driven through the real match_12 and match_23 from a collector
+       network that makes each present the previous section's output impedance at 60 GHz; the
+       section sums miss S21 by 0.048 / 0.0004 / 0.013 / 0.145 dB at tt / slow_hot / slow_cold /
+       fast_cold (``signoff sim signoff/vband_pa.toml model --corner C --samples 0``, extracted
+       driver and output stage), and the datasheet's tables give the CI run's.
    * - DR-9
      - serious
      - With the whole sweep run twice per corner, the critical path is 29 to 43 min, not 12.

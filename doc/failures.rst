@@ -289,8 +289,8 @@ unchanged.
 
 Model sweeps one after another
 ------------------------------
-Symptom: the model testbench took 11 to 19 minutes of CPU in its stage sweeps at one corner in CI, the critical path
-of CI and of the model fault.
+Symptom: the model testbench took 11 to 19 minutes of CPU in its stage sweeps at one corner in CI, the
+critical path of CI and of the model fault.
 Cause: the sections were swept 3, 2, 1 in turn, each taking its end point from the sweeps after it.
 Fix: every stage run keeps the stages after the swept one driven, up to a passive load, and ends when that
 chain is compressed by 8 dB, so the three sweeps run at once. Section 1's chain ends at the driver, so its

@@ -4,7 +4,8 @@ import pytest
 from vband import envelope
 from vband.envelope import FitError, Section
 
-TRUE = Section(gain_db=8.0, psat_dbm=10.5, smoothness=1.6, early_db=-1.0, pearly_dbm=-10.0, phase_deg=170.0, alpha=-0.3, beta=0.15,
+TRUE = Section(gain_db=8.0, psat_dbm=10.5, smoothness=1.6, early_db=-1.0, pearly_dbm=-10.0,
+               phase_deg=170.0, alpha=-0.3, beta=0.15,
                iq=7e-3, idrive=15e-3, pknee_dbm=-2.0, order_low=1.2, order_high=0.25)
 
 
@@ -32,7 +33,8 @@ def test_early_step_takes_the_gain_down_before_saturation():
 def test_gain_that_falls_holds_and_falls_again_is_followed():
     # a class-A stage short of current at the cold corner: gain falls by 1.3 dB, holds, then saturates
     levels = np.array([-30, -20, -14, -10, -8.5, -4.7, -0.8, 1.8, 3.5])
-    shaped = Section(**{**vars(TRUE), "psat_dbm": 11.0, "smoothness": 12.0, "early_db": -1.4, "pearly_dbm": -12.0})
+    shaped = Section(**{**vars(TRUE), "psat_dbm": 11.0, "smoothness": 12.0, "early_db": -1.4,
+                        "pearly_dbm": -12.0})
     pin, pout, phase, current = _sweep(shaped, levels)
     section, residuals = envelope.fit(pin, pout, phase, current, TRUE.iq)
     assert not residuals.failures()

@@ -127,8 +127,11 @@ def recovered(lines, number):
     if not re.search(r"singular matrix", lines[number], re.IGNORECASE):
         return False
     following = [line.strip() for line in lines[number + 1:number + 6] if line.strip()]
-    return (len(following) >= 2 and re.fullmatch(r"Note: Starting (dynamic gmin|source) stepping", following[0])
-            is not None and re.fullmatch(r"Note: (Dynamic gmin|Source) stepping completed", following[1]) is not None)
+    if len(following) < 2:
+        return False
+    started = re.fullmatch(r"Note: Starting (dynamic gmin|source) stepping", following[0])
+    completed = re.fullmatch(r"Note: (Dynamic gmin|Source) stepping completed", following[1])
+    return started is not None and completed is not None
 
 
 RUNNING = set()

@@ -42,19 +42,18 @@ envelope model at every corner.
 | Peak VCE of any HBT up to 6 dB compression, 60 GHz | at most 2.0 V | 1.74 V | 1.68 V | 1.68 V | 1.86 V |
 | Saturated output power, transistors | at least 5 dBm at tt | 9.3 dBm |  |  |  |
 | Peak PAE, transistors | at least 10 % at tt | 14.2 % |  |  |  |
-| Saturated output power, envelope model | at least 5 dBm | 9.5 dBm | 7.2 dBm | not measured | 10.8 dBm |
-| Peak PAE, envelope model | at least 10 % | 14.3 % | 9.8 % (missed) | not measured | 17.0 % |
-| Model gain and Psat against the transistors, tt | at most 1 dB each | 0.01 dB, 0.17 dB | | | |
+| Saturated output power, envelope model | at least 5 dBm | 9.6 dBm | 7.2 dBm | 8.4 dBm | 10.7 dBm |
+| Peak PAE, envelope model | at least 10 % | 14.9 % | 10.02 % | 13.4 % | 17.4 % |
+| Model gain and Psat against the transistors, tt | at most 1 dB each | 0.06 dB, 0.31 dB | | | |
 | Quiescent DC power | at most 40 mW at tt | 23.7 mW |  |  |  |
 | Bias loop phase margin | at least 45 deg | 85 deg | 86 deg | 85 deg | 85 deg |
 
-The envelope model's figures come from the model testbench's own output at each corner (its figures are
-printed by the command bench, not kept in values.csv when one corner fails). At slow_cold the model testbench
-stops on its fit check, because the driver section's gain rises before it falls there and no Rapp curve
-follows it within 0.3 dB rms. The model's PAE at slow_hot is 9.8 % against the transistors' 10.06 %. These
-rows stand in `signoff/pending`. The driver's own row (at least 7 dB of power gain in place) misses at
-slow_hot with 6.75 dB and is recorded as out of reach after three attempts. Over 20 mismatch samples the
-quiescent power is at most 24.7 mW.
+The envelope model's figures come from the model testbench's own output at each corner. Its PAE at
+slow_hot, 10.02 % against the transistors' 10.06 %, is the model row with the least margin: the model's
+output stage draws about 0.65 mA more than in the amplifier, since a passive source feeds it a clean sine
+where the driver does not (runs/pae_model_1.txt to runs/pae_model_3.txt). The driver's own row (at least
+7 dB of power gain in place) misses at slow_hot with 6.75 dB and is recorded as out of reach after three
+attempts. Over 20 mismatch samples the quiescent power is at most 24.7 mW.
 
 ## Sign-off
 
@@ -63,9 +62,8 @@ off. The project's testbenches, circuits and scripts are judged by it, and the p
 its own for what it judges. Rows not met yet stand in `signoff/pending` with their reasons, and CI prints
 that list. The amplifier has no logic, so there is no logic testbench, no flow run and no logic fault. Its
 planted faults are two in circuits and one in the layout. The output-stage follower pull-down tied to VCC
-is caught by the quiescent power row, and the shorted output ballast by LVS. The output stage drawn with
-three fingers gives 4.46 dBm of model Psat at slow_hot, under the 5 dBm limit, but signoff cannot judge it
-while the model testbench stops at slow_cold without the fault, so it stands in `signoff/pending`.
+is caught by the quiescent power row, the output stage drawn with three fingers by the model's saturated
+power row (4.58 dBm at slow_hot against 5 dBm), and the shorted output ballast by LVS.
 
 ## Ports
 
