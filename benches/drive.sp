@@ -8,6 +8,9 @@ vband_pa drive sweep at fdrive, available power stepped from 10 dB below the out
 .option reltol=1e-4 method=trap
 .param vdd=1.2 iref=0.5m
 .param fdrive=60g start=0.5n ramp=0.1n hold=4n holdmax=20n steps=20 tstep=0.25p
+* 1: every finger's collector-emitter voltage and currents are kept, for the swing rows; 0: the power
+* figures only, for the envelope model testbench's whole sweep, which takes any finger count
+.param probes=1
 .csparam irefdc={iref}
 .csparam fdrive={fdrive}
 .csparam start={start}
@@ -16,6 +19,7 @@ vband_pa drive sweep at fdrive, available power stepped from 10 dB below the out
 .csparam holdmax={holdmax}
 .csparam steps={steps}
 .csparam tstep={tstep}
+.csparam probes={probes}
 .csparam tlimit={start+steps*(ramp+holdmax)}
 
 XDUT rfin rfout vcc iref 0 vband_pa
@@ -78,14 +82,16 @@ alter vnew dc = $&first
 setplot const
 
 save v(env) v(src) v(rfin) v(rfout) v(supply) i(vsupply) v(iref) v(xdut.b3)
-save v(xdut.c1) v(xdut.xpre.e1) @q.xdut.xpre.xq1.qnpn13g2[ie] v(xdut.xpre.e2) @q.xdut.xpre.xq2.qnpn13g2[ie]
-save v(xdut.c2) v(xdut.xdrv.e1) @q.xdut.xdrv.xq1.qnpn13g2[ie] v(xdut.xdrv.e2) @q.xdut.xdrv.xq2.qnpn13g2[ie]
-save v(xdut.xdrv.e3) @q.xdut.xdrv.xq3.qnpn13g2[ie] v(xdut.xdrv.e4) @q.xdut.xdrv.xq4.qnpn13g2[ie]
-save v(xdut.c3) v(xdut.xout.e1) @q.xdut.xout.xq1.qnpn13g2[ie] v(xdut.xout.e2) @q.xdut.xout.xq2.qnpn13g2[ie]
-save v(xdut.xout.e3) @q.xdut.xout.xq3.qnpn13g2[ie] v(xdut.xout.e4) @q.xdut.xout.xq4.qnpn13g2[ie]
-save v(xdut.xout.e5) @q.xdut.xout.xq5.qnpn13g2[ie] v(xdut.xout.e6) @q.xdut.xout.xq6.qnpn13g2[ie]
-save @q.xdut.xout.xq1.qnpn13g2[ib] @q.xdut.xout.xq2.qnpn13g2[ib] @q.xdut.xout.xq3.qnpn13g2[ib]
-save @q.xdut.xout.xq4.qnpn13g2[ib] @q.xdut.xout.xq5.qnpn13g2[ib] @q.xdut.xout.xq6.qnpn13g2[ib]
+if $&probes eq 1
+  save v(xdut.c1) v(xdut.xpre.e1) @q.xdut.xpre.xq1.qnpn13g2[ie] v(xdut.xpre.e2) @q.xdut.xpre.xq2.qnpn13g2[ie]
+  save v(xdut.c2) v(xdut.xdrv.e1) @q.xdut.xdrv.xq1.qnpn13g2[ie] v(xdut.xdrv.e2) @q.xdut.xdrv.xq2.qnpn13g2[ie]
+  save v(xdut.xdrv.e3) @q.xdut.xdrv.xq3.qnpn13g2[ie] v(xdut.xdrv.e4) @q.xdut.xdrv.xq4.qnpn13g2[ie]
+  save v(xdut.c3) v(xdut.xout.e1) @q.xdut.xout.xq1.qnpn13g2[ie] v(xdut.xout.e2) @q.xdut.xout.xq2.qnpn13g2[ie]
+  save v(xdut.xout.e3) @q.xdut.xout.xq3.qnpn13g2[ie] v(xdut.xout.e4) @q.xdut.xout.xq4.qnpn13g2[ie]
+  save v(xdut.xout.e5) @q.xdut.xout.xq5.qnpn13g2[ie] v(xdut.xout.e6) @q.xdut.xout.xq6.qnpn13g2[ie]
+  save @q.xdut.xout.xq1.qnpn13g2[ib] @q.xdut.xout.xq2.qnpn13g2[ib] @q.xdut.xout.xq3.qnpn13g2[ib]
+  save @q.xdut.xout.xq4.qnpn13g2[ib] @q.xdut.xout.xq5.qnpn13g2[ib] @q.xdut.xout.xq6.qnpn13g2[ib]
+end
 
 * staircase, each step decided from the last one's gain
 * a step holds until Pout and the supply current move less than 70 % of the post's settle limits over 2.5 ns
@@ -194,37 +200,41 @@ end
 let isup = -i(vsupply)
 let pdc = v(supply)*isup + v(iref)*$&irefdc
 let vb_out = v(xdut.b3)
-let vce_pre1 = v(xdut.c1) - v(xdut.xpre.e1)
-let ie_pre1 = -@q.xdut.xpre.xq1.qnpn13g2[ie]
-let vce_pre2 = v(xdut.c1) - v(xdut.xpre.e2)
-let ie_pre2 = -@q.xdut.xpre.xq2.qnpn13g2[ie]
-let vce_drv1 = v(xdut.c2) - v(xdut.xdrv.e1)
-let ie_drv1 = -@q.xdut.xdrv.xq1.qnpn13g2[ie]
-let vce_drv2 = v(xdut.c2) - v(xdut.xdrv.e2)
-let ie_drv2 = -@q.xdut.xdrv.xq2.qnpn13g2[ie]
-let vce_drv3 = v(xdut.c2) - v(xdut.xdrv.e3)
-let ie_drv3 = -@q.xdut.xdrv.xq3.qnpn13g2[ie]
-let vce_drv4 = v(xdut.c2) - v(xdut.xdrv.e4)
-let ie_drv4 = -@q.xdut.xdrv.xq4.qnpn13g2[ie]
-let vce_out1 = v(xdut.c3) - v(xdut.xout.e1)
-let ie_out1 = -@q.xdut.xout.xq1.qnpn13g2[ie]
-let ib_out1 = @q.xdut.xout.xq1.qnpn13g2[ib]
-let vce_out2 = v(xdut.c3) - v(xdut.xout.e2)
-let ie_out2 = -@q.xdut.xout.xq2.qnpn13g2[ie]
-let ib_out2 = @q.xdut.xout.xq2.qnpn13g2[ib]
-let vce_out3 = v(xdut.c3) - v(xdut.xout.e3)
-let ie_out3 = -@q.xdut.xout.xq3.qnpn13g2[ie]
-let ib_out3 = @q.xdut.xout.xq3.qnpn13g2[ib]
-let vce_out4 = v(xdut.c3) - v(xdut.xout.e4)
-let ie_out4 = -@q.xdut.xout.xq4.qnpn13g2[ie]
-let ib_out4 = @q.xdut.xout.xq4.qnpn13g2[ib]
-let vce_out5 = v(xdut.c3) - v(xdut.xout.e5)
-let ie_out5 = -@q.xdut.xout.xq5.qnpn13g2[ie]
-let ib_out5 = @q.xdut.xout.xq5.qnpn13g2[ib]
-let vce_out6 = v(xdut.c3) - v(xdut.xout.e6)
-let ie_out6 = -@q.xdut.xout.xq6.qnpn13g2[ie]
-let ib_out6 = @q.xdut.xout.xq6.qnpn13g2[ib]
-write drive.raw env src rfin rfout isup pdc vb_out vce_pre1 ie_pre1 vce_pre2 ie_pre2 vce_drv1 ie_drv1 vce_drv2 ie_drv2 vce_drv3 ie_drv3 vce_drv4 ie_drv4 vce_out1 ie_out1 ib_out1 vce_out2 ie_out2 ib_out2 vce_out3 ie_out3 ib_out3 vce_out4 ie_out4 ib_out4 vce_out5 ie_out5 ib_out5 vce_out6 ie_out6 ib_out6
+if $&probes eq 1
+  let vce_pre1 = v(xdut.c1) - v(xdut.xpre.e1)
+  let ie_pre1 = -@q.xdut.xpre.xq1.qnpn13g2[ie]
+  let vce_pre2 = v(xdut.c1) - v(xdut.xpre.e2)
+  let ie_pre2 = -@q.xdut.xpre.xq2.qnpn13g2[ie]
+  let vce_drv1 = v(xdut.c2) - v(xdut.xdrv.e1)
+  let ie_drv1 = -@q.xdut.xdrv.xq1.qnpn13g2[ie]
+  let vce_drv2 = v(xdut.c2) - v(xdut.xdrv.e2)
+  let ie_drv2 = -@q.xdut.xdrv.xq2.qnpn13g2[ie]
+  let vce_drv3 = v(xdut.c2) - v(xdut.xdrv.e3)
+  let ie_drv3 = -@q.xdut.xdrv.xq3.qnpn13g2[ie]
+  let vce_drv4 = v(xdut.c2) - v(xdut.xdrv.e4)
+  let ie_drv4 = -@q.xdut.xdrv.xq4.qnpn13g2[ie]
+  let vce_out1 = v(xdut.c3) - v(xdut.xout.e1)
+  let ie_out1 = -@q.xdut.xout.xq1.qnpn13g2[ie]
+  let ib_out1 = @q.xdut.xout.xq1.qnpn13g2[ib]
+  let vce_out2 = v(xdut.c3) - v(xdut.xout.e2)
+  let ie_out2 = -@q.xdut.xout.xq2.qnpn13g2[ie]
+  let ib_out2 = @q.xdut.xout.xq2.qnpn13g2[ib]
+  let vce_out3 = v(xdut.c3) - v(xdut.xout.e3)
+  let ie_out3 = -@q.xdut.xout.xq3.qnpn13g2[ie]
+  let ib_out3 = @q.xdut.xout.xq3.qnpn13g2[ib]
+  let vce_out4 = v(xdut.c3) - v(xdut.xout.e4)
+  let ie_out4 = -@q.xdut.xout.xq4.qnpn13g2[ie]
+  let ib_out4 = @q.xdut.xout.xq4.qnpn13g2[ib]
+  let vce_out5 = v(xdut.c3) - v(xdut.xout.e5)
+  let ie_out5 = -@q.xdut.xout.xq5.qnpn13g2[ie]
+  let ib_out5 = @q.xdut.xout.xq5.qnpn13g2[ib]
+  let vce_out6 = v(xdut.c3) - v(xdut.xout.e6)
+  let ie_out6 = -@q.xdut.xout.xq6.qnpn13g2[ie]
+  let ib_out6 = @q.xdut.xout.xq6.qnpn13g2[ib]
+  write drive.raw env src rfin rfout isup pdc vb_out vce_pre1 ie_pre1 vce_pre2 ie_pre2 vce_drv1 ie_drv1 vce_drv2 ie_drv2 vce_drv3 ie_drv3 vce_drv4 ie_drv4 vce_out1 ie_out1 ib_out1 vce_out2 ie_out2 ib_out2 vce_out3 ie_out3 ib_out3 vce_out4 ie_out4 ib_out4 vce_out5 ie_out5 ib_out5 vce_out6 ie_out6 ib_out6
+else
+  write drive.raw env src rfin rfout isup pdc vb_out
+end
 * cpu time for the post script
 rusage everything > drive_rusage.txt
 .endc

@@ -295,3 +295,16 @@ Cause: the sections were swept 3, 2, 1 in turn, each taking its end point from t
 Fix: every stage run keeps the stages after the swept one driven, up to a passive load, and ends when that
 chain is compressed by 8 dB, so the three sweeps run at once. Section 1's chain ends at the driver, so its
 sweep runs past the whole amplifier's end point, and its fit still stops there.
+
+Model fault not judged
+----------------------
+Symptom: with the output stage drawn with three fingers, signoff found no catch on psat_model, since two of
+its four runs gave no value, though slow_hot and slow_cold fell to 4.58 and 4.79 dBm.
+Cause: at tt the model testbench's whole sweep runs the drive testbench's deck, whose probes name every
+finger of the six-finger stage ("v(xdut.c3) - v(xdut.xout.e4)" invalid); at fast_cold the pre-driver's
+supply current, fitted over a range that showed no knee, came out rising faster past its knee than below it,
+and the fit refused it.
+Fix: the drive deck keeps its finger probes behind a parameter, which the model testbench's whole sweep
+turns off and reads the power figures only; the supply law's order past the knee is fitted as a share of
+the order below it, so the law cannot rise faster past its knee. With the fault the model gives 4.72 dBm at
+tt (model_psat 1.16 dB) and 7.02 dBm at fast_cold.

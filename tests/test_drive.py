@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 from rawfile import figures, module, write
 
+from vband import drive
 from vband.drive import DriveError, check_steps, first_step_dbm, small_signal
 
 F0 = 60e9
@@ -307,3 +308,17 @@ def test_garbled_ac_file_fails_the_post(tmp_path):
     (tmp_path / "drive_ac.raw").write_bytes(b"Title: synthetic\nPlotname: AC Analysis\nFlags: complex\nNo. Va")
     result = module("vband.drive_post", tmp_path)
     assert result.returncode != 0 and "drive_ac.raw" in result.stderr
+
+
+def test_power_figures_alone_need_no_finger_vectors(tmp_path):
+    vectors = make_run(tmp_path)
+    kept = {name: values for name, values in vectors.items()
+            if not name.startswith(("vce_", "v(vce_", "ie_", "ib_"))}
+    (tmp_path / "drive.raw").unlink()
+    write(tmp_path / "drive.raw", "Transient Analysis", kept)
+    paths = (tmp_path / "drive.raw", tmp_path / "drive_ac.raw", None, tmp_path / "drive_rusage.txt")
+    figures, _ = drive.analyse(*paths, swing=False)
+    assert {"gain_ss_db", "psat_dbm", "pae_peak_pct", "cpu_s"} <= set(figures)
+    assert not any(name.startswith(("vce_", "ie_peak", "pin_out")) for name in figures)
+    with pytest.raises(DriveError, match="no vce_ vector"):
+        drive.analyse(*paths)

@@ -230,7 +230,9 @@ def cpu_seconds(path):
     return float(match.group(1))
 
 
-def analyse(transient_path, ac_path, csv_path=None, rusage_path=None):
+def analyse(transient_path, ac_path, csv_path=None, rusage_path=None, swing=True):
+    # swing: the run kept every finger's collector-emitter voltage and currents (the deck's probes=1),
+    # and the swing figures are read; without it only the power figures are
     point_ac = small_signal(ac_path)
     f0 = point_ac.f0
     plots = raw.read(transient_path)
@@ -295,31 +297,32 @@ def analyse(transient_path, ac_path, csv_path=None, rusage_path=None):
         figures["p1db_out_dbm"] = compression
     notes = []
 
-    vce = traces(plot, "vce_", until=final.end)
-    if not vce:
-        raise DriveError("no vce_ vector in the run")
-    name, values = max(vce.items(), key=lambda item: item[1].max())
-    figures["vce_peak_v"] = float(values.max())
-    notes.append(f"vce_peak_v from vce_{name}")
-    last_step = traces(plot, "vce_", final.start, final.end)
-    for stage in STAGES:
-        fingers = [finger for finger in vce if _stage(finger) == stage]
-        if not fingers:
-            raise DriveError(f"no vce_{stage} vector in the run")
-        figures[f"vce_{stage}_min_v"] = min(float(last_step[finger].min()) for finger in fingers)
-        figures[f"vce_{stage}_max_v"] = max(float(last_step[finger].max()) for finger in fingers)
-        figures[f"vce_{stage}_peak_v"] = max(float(vce[finger].max()) for finger in fingers)
-    notes.append("vce_<stage>_min_v and _max_v over the last step, _peak_v over the whole sweep")
+    if swing:
+        vce = traces(plot, "vce_", until=final.end)
+        if not vce:
+            raise DriveError("no vce_ vector in the run")
+        name, values = max(vce.items(), key=lambda item: item[1].max())
+        figures["vce_peak_v"] = float(values.max())
+        notes.append(f"vce_peak_v from vce_{name}")
+        last_step = traces(plot, "vce_", final.start, final.end)
+        for stage in STAGES:
+            fingers = [finger for finger in vce if _stage(finger) == stage]
+            if not fingers:
+                raise DriveError(f"no vce_{stage} vector in the run")
+            figures[f"vce_{stage}_min_v"] = min(float(last_step[finger].min()) for finger in fingers)
+            figures[f"vce_{stage}_max_v"] = max(float(last_step[finger].max()) for finger in fingers)
+            figures[f"vce_{stage}_peak_v"] = max(float(vce[finger].max()) for finger in fingers)
+        notes.append("vce_<stage>_min_v and _max_v over the last step, _peak_v over the whole sweep")
 
-    currents = {name: 1e3 * float(abs(values).max()) for name, values in traces(plot, "ie_", until=final.end).items()}
-    if not currents:
-        raise DriveError("no ie_ vector in the run")
-    for name, value in sorted(currents.items()):
-        figures[f"ie_peak_{name}_ma"] = value
-    figures["ie_peak_max_ma"] = max(currents.values())
+        currents = {name: 1e3 * float(abs(values).max()) for name, values in traces(plot, "ie_", until=final.end).items()}
+        if not currents:
+            raise DriveError("no ie_ vector in the run")
+        for name, value in sorted(currents.items()):
+            figures[f"ie_peak_{name}_ma"] = value
+        figures["ie_peak_max_ma"] = max(currents.values())
 
-    figures["pin_out_sat_dbm"] = dbm(output_stage_drive(plot, saturated.plateau, f0))
-    notes.append("pin_out_sat_dbm is the power delivered into the output stage's IN port at the Psat step")
+        figures["pin_out_sat_dbm"] = dbm(output_stage_drive(plot, saturated.plateau, f0))
+        notes.append("pin_out_sat_dbm is the power delivered into the output stage's IN port at the Psat step")
 
     figures["f_drive_ghz"] = f0 / 1e9
     figures["s21_drive_db"] = point_ac.s21_db

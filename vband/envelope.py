@@ -154,23 +154,25 @@ def fit_ampm(pin_w, phase_deg, phase0_deg):
 
 
 def fit_supply(pin_w, current_a, iq):
-    # the quiescent current is the operating point's; the rise with drive is fitted
+    # the quiescent current is the operating point's; the rise with drive is fitted, its order past the knee
+    # a share of the order below it, so that it never rises faster past its knee, even where the sweep
+    # shows no knee and the knee lies above it
     top = current_a.max()
     pin_dbm = 10 * np.log10(pin_w / 1e-3)
 
+    def law(parameters):
+        idrive, pknee_dbm, order_low, share = parameters
+        return idrive, pknee_dbm, order_low, share * order_low
+
     def residual(parameters):
-        return (supply(pin_w, iq, *parameters) - current_a) / top
+        return (supply(pin_w, iq, *law(parameters)) - current_a) / top
 
     rise = max(current_a[-1] - iq, 1e-6 * top)
     start = [rise, float(np.median(pin_dbm)), 1.0, 0.5]
-    result = least_squares(residual, start, bounds=([0, -60, 1, 0], [100 * top, 40, 4, 2]))
+    result = least_squares(residual, start, bounds=([0, -60, 1, 0], [100 * top, 40, 4, 1]), max_nfev=5000)
     if not result.success:
         raise FitError(f"supply current fit did not converge: {result.message}")
-    idrive, pknee_dbm, order_low, order_high = result.x
-    if order_high > order_low:
-        raise FitError(f"supply current rises faster past its knee (order {order_high:.3g}) than below it "
-                       f"({order_low:.3g})")
-    return result.x, result.fun
+    return np.array(law(result.x)), result.fun
 
 
 def fit(pin_w, pout_w, phase_deg, current_a, iq):

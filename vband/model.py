@@ -487,11 +487,13 @@ def sweep_stage(section, corner, point, load, sources, folder):
 # whole amplifier at tt
 
 def sweep_transistors(corner, folder):
-    params = {"vdd": corner.vdd}
+    # power figures only: the finger probes of the drive testbench name each finger, and the sweep must
+    # take a stage of any finger count
+    params = {"vdd": corner.vdd, "probes": 0}
     simulate(folder, "drive", fill(BENCHES / "drive.sp", params, corner.header, corner.netlist))
     try:
         figures, _ = drive.analyse(folder / "drive.raw", folder / "drive_ac.raw",
-                                   folder / "drive_points.csv", folder / "drive_rusage.txt")
+                                   folder / "drive_points.csv", folder / "drive_rusage.txt", swing=False)
         rows = transistor_rows(folder / "drive.raw", figures["f_drive_ghz"] * 1e9)
     except (raw.RawError, drive.DriveError, PowerError) as error:
         raise ModelError(f"{folder}: {error}") from None
