@@ -108,7 +108,10 @@ otherwise.
      - Budget by critical path, the whole sweep inside the model bench at tt only, faults aimed at
        short benches.
      - ``.ci/run`` timed on a clean clone, each step's wall time recorded in ``runs/ci_timing.txt``.
-     - Recorded in runs/ci_timing.txt for this revision, with the model bench and the planted faults.
+     - Met: 1062 s on a clean clone of 931ff53 (spec 661 s, faults 355 s), runs/ci_timing.txt.
+       The model fault is aimed at psat_model, which runs the model bench at four corners, not at
+       a short bench; the stage sweeps run at once, so its critical path is one corner's model
+       bench. Each drive and stage sweep is still over its CPU budget under the check's load.
    * - DR-10
      - minor
      - The reference HBT's VCE of 1.57 to 1.75 V is above the card's 1.6 V.
@@ -273,8 +276,9 @@ and output stage with the rest of the amplifier on its schematic, from ``signoff
      - Each corner sets its staircase from its own AC gain inside the one run, with adaptive holds.
      - ``runs/drive_staircase.txt``, ``runs/ci_timing.txt``.
      - Open on CPU time: 153 to 207 CPU seconds a sweep with the first cut's bias cell, and about 500 s at
-       fast_hot_lv on a shared machine with the bias cell of 45 HBTs, over the 4-minute budget. CI
-       still ran in 1365 s (runs/ci_timing.txt).
+       fast_hot_lv on a shared machine with the bias cell of 45 HBTs, and 371 to 534 s at the four
+       corners under the load of CI's spec check, over the 4-minute budget. CI ran in 1062 s on
+       931ff53 (runs/ci_timing.txt).
    * - RV-12
      - serious
      - The first step at fast_cold was past class A, so gain_ss read 0.9 dB under S21.

@@ -20,6 +20,8 @@ BENCHES = ROOT / "benches"
 SOURCE = ROOT / "model" / "vband_pa_env.va"
 R0 = 50.0
 PERIODS = 30
+# the whole sweep, the two AC runs and the three stage sweeps at once: a stage sweep waits on an AC run,
+# which must never queue behind it
 PROCESSES = 6
 SECTIONS = (1, 2, 3)
 
