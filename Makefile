@@ -62,7 +62,11 @@ CROSSING_BENCHES := sp kick bias quiescent drive
 CORNER_OUT := build/corners
 JOBS ?= 3
 RECORDS := runs
-CORNER_RUNS = $(foreach corner,$(CORNERS),$(foreach bench,$(BENCHES),$(CORNER_OUT)/vband_pa/$(corner)/$(bench).txt))
+# the model bench runs at tt only: signoff sim --corner holds every row at the corner it is given, and
+# model_gain and model_psat, compared with the whole transistor sweep that the bench runs at tt alone,
+# have no value elsewhere; CI's signoff run keeps the model at every corner
+MODEL_ELSEWHERE = $(foreach corner,$(filter-out tt,$(CORNERS)),$(CORNER_OUT)/vband_pa/$(corner)/model.txt)
+CORNER_RUNS = $(filter-out $(MODEL_ELSEWHERE),$(foreach corner,$(CORNERS),$(foreach bench,$(BENCHES),$(CORNER_OUT)/vband_pa/$(corner)/$(bench).txt)))
 CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CORNER_OUT)/crossings/$(corner)/$(bench).txt))
 
 # one line a run folder: command, corner, netlist kind as signoff reports it, figures; row verdicts below it
@@ -96,7 +100,7 @@ corners: netlists layout
 
 # the records from the run folders that make corners left
 corner-records:
-	@{ echo "Benches at the corners, from make corners (command | run | netlist | figures)"; \
+	@{ echo "Benches at the corners, from make corners (command | run | netlist | figures); the model bench at tt only, CI runs it at every corner"; \
 		cat $(CORNER_RUNS); } > $(RECORDS)/corners.txt
 	@{ echo "Benches at the crossings, from make corners (command | run | netlist | figures)"; \
 		cat $(CROSSING_RUNS); } > $(RECORDS)/crossings.txt

@@ -77,7 +77,10 @@ Results
 Every figure below is generated from the sign-off runs by ``make datasheet``, and each names its run and
 its netlist kind. Psat and PAE are held on the transistors at typical and on the envelope model at every
 corner. The rows that CI holds are run at the four corners of the specification. The crossings come from
-``make corners`` and are never run by CI.
+``make corners`` and are never run by CI. The tables were generated in a clean clone of revision 931ff53,
+after its ``.ci/run`` (exit 0) and ``make corners JOBS=6``. ``make corners`` runs the model testbench at tt
+only, since signoff sim holds its tt-only rows at whatever corner it is given; CI's run gives the model at
+every corner.
 
 .. include:: datasheet_tables.rst
 
