@@ -308,3 +308,12 @@ Fix: the drive deck keeps its finger probes behind a parameter, which the model 
 turns off and reads the power figures only; the supply law's order past the knee is fitted as a share of
 the order below it, so the law cannot rise faster past its knee. With the fault the model gives 4.72 dBm at
 tt (model_psat 1.16 dB) and 7.02 dBm at fast_cold.
+
+make corners failing on the model testbench
+-------------------------------------------
+Symptom: make corners ended in error: its model runs at slow_hot, slow_cold and fast_cold exited with 1.
+Cause: signoff sim --corner holds every row at the corner it is given, so model_gain and model_psat, which
+compare with the whole transistor sweep that the model testbench runs at tt alone, had no value there.
+Every model row with a value was met.
+Fix: make corners runs the model testbench at tt only, and says so in runs/corners.txt; CI's signoff run
+holds the model at every corner (runs/model.txt).

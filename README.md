@@ -84,7 +84,7 @@ power row (4.58 dBm at slow_hot against 5 dBm), and the shorted output ballast b
 | `make loadpull FINGERS=6` | load-pull of the output stage at 60 GHz over a Smith-chart grid at tt, slow_hot and fast_cold |
 | `make layout` | draws the driver and output stage with Magic into `build/layout/`; `make layout-png` redraws `doc/*_layout.png` |
 | `make pex` | extracts the drawn cells to `build/extracted/` through `signoff extract` |
-| `make corners` | every testbench at the four corners, and sp, kick, bias, quiescent and drive at the four crossings, into `runs/corners.txt` and `runs/crossings.txt` |
+| `make corners` | every testbench at the four corners (the model testbench at tt only), and sp, kick, bias, quiescent and drive at the four crossings, into `runs/corners.txt` and `runs/crossings.txt` |
 | `make model` | compiles the envelope model `model/vband_pa_env.va` with OpenVAF into `build/model/` |
 | `make model-band` | the model against the transistors at 55 and 65 GHz at tt, into `runs/model_band.txt` |
 | `make datasheet` | the datasheet's tables and plots from the runs that CI and `make corners` leave in `build/` |
