@@ -116,8 +116,9 @@ has a Rapp power gain (gain at zero drive, saturated power, smoothness) whose ga
 (its size and the input power at its middle), a Saleh phase term, and a supply current that rises from its
 quiescent value with the power it is driven with. The early step follows a stage whose class-A current runs
 out before it saturates, after which the rectified base current raises its bias and the gain holds: the
-driver at slow_cold loses 1.3 dB, holds over 8 dB of drive and then saturates, which one Rapp knee cannot
-follow.
+driver at slow_cold loses 0.95 dB by -7 dBm in, holds within 0.02 dB up to -3 dBm and then saturates
+(section 2's sweep in the model testbench at slow_cold, extracted driver, CI, runs/model.txt), which one
+Rapp knee cannot follow.
 
 The model testbench (``signoff sim signoff/vband_pa.toml model --corner C``) fits every section at the corner
 from a drive sweep of its own stage on the extracted core, the three sweeps at once. The pre-driver is driven
@@ -207,7 +208,8 @@ The envelope model's rows are met at every corner. Its peak PAE at slow_hot, 10.
 0.02 points and took three attempts (``runs/pae_model_1.txt`` to ``runs/pae_model_3.txt``): the first cut
 gave 9.78 %, a softer Rapp law 9.61 %, the real networks before each stage 9.96 %, and the previous collector
 drawn as a resistor in parallel with a capacitor 10.02 %. The planted fault on the model, the output stage
-drawn with three fingers, gives 4.58 dBm of model Psat at slow_hot and is caught by signoff.
+drawn with three fingers, gives 4.58 dBm of model Psat at slow_hot and is caught by CI's faults check
+(runs/ci_timing.txt).
 
 The transistor card is used outside its fitted range in two places. The peak emitter current of a finger at
 saturation (testbench figures) is above the current range that the npn13G2 card is fitted for, and the bias

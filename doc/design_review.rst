@@ -152,7 +152,8 @@ otherwise.
      - A memoryless 60 GHz model is flat while the amplifier droops 2 dB at the band edges.
      - Band-wide records add the corner's S21 as a linear filter.
      - Model against transistors at 55 and 65 GHz at tt, ``make model-band``.
-     - Recorded in runs/model_band.txt.
+     - Recorded in runs/model_band.txt (make model-band, tt, extracted core against the present
+       model): gain error 0.08 / 0.04 dB and Psat error 0.70 / 0.38 dB at 55 / 65 GHz.
    * - SR-1
      - serious
      - Peak VCE was held only at 60 GHz. A collector load that peaks near a band edge can swing

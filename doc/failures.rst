@@ -272,7 +272,8 @@ output impedance. PAE at slow_hot is 10.02 % (runs/pae_model_1.txt to runs/pae_m
 Driver section at slow_cold follows no Rapp curve
 -------------------------------------------------
 Symptom: the model testbench stopped at slow_cold on section 2's fit (0.40 dB rms against 0.3 dB).
-Cause: at slow_cold the driver's gain falls by 1.3 dB, holds over 8 dB of drive, then falls steeply: its
+Cause: at slow_cold the driver's gain fell by 1.3 dB, held over 8 dB of drive, then fell steeply (behind the
+choke of that revision; 0.95 dB and 4 dB behind the real match_12, runs/model.txt): its
 class-A current runs out first, then the rectified base current raises its bias. A Rapp curve has one knee.
 Fix: the AM-AM law takes an early gain step (size and centre fitted, -6 to +3 dB) before its Rapp saturation,
 and the gain at zero drive is fitted within 1 dB of the first step's. Section 2 at slow_cold fits to 0.04 dB
@@ -317,3 +318,12 @@ compare with the whole transistor sweep that the model testbench runs at tt alon
 Every model row with a value was met.
 Fix: make corners runs the model testbench at tt only, and says so in runs/corners.txt; CI's signoff run
 holds the model at every corner (runs/model.txt).
+
+Recovered singular matrix read as a failure
+-------------------------------------------
+Symptom: in a copy with the three-finger output stage, the model testbench stopped at slow_hot on
+"Warning: singular matrix" in its driver-termination AC run.
+Cause: the operating point's first Newton run met a singular matrix in the bias cell, and ngspice's dynamic
+gmin stepping then completed; the log check took any singular matrix as an error.
+Fix: a singular matrix followed by a completed gmin or source stepping counts as solved; any other one
+still stops the testbench (tests/test_model.py).
