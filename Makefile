@@ -6,9 +6,19 @@ OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 export SPICE_USERINIT_DIR := $(CURDIR)/build/spiceinit
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists typ loadpull test corners corner-records long-hold layout layout-png pex datasheet clean model model-band
+.PHONY: all pydeps netlists typ loadpull test corners corner-records long-hold layout layout-png pex datasheet clean model model-band
 
 all: netlists
+
+# python packages named in pyproject.toml; pip installs only those missing
+PYDEPS = $(shell $(PYTHON) -c "import tomllib; project = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(project['dependencies'] + project['optional-dependencies']['test']))")
+
+build/pydeps.stamp: pyproject.toml
+	@test -n "$(PYDEPS)" || { echo "no dependencies read from pyproject.toml"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYDEPS)
+	@mkdir -p build; touch $@
+
+pydeps: build/pydeps.stamp
 
 # xschem comments out the top cell's .subckt lines; ngspice run by hand needs them
 build/xschem/%.spice: xschem/%.sch
@@ -35,19 +45,19 @@ build/model/vband_pa_env.osdi: model/vband_pa_env.va
 model: build/model/vband_pa_env.osdi
 
 # typical corner by hand: s-parameters and the 60 GHz drive sweep
-typ: netlists
+typ: netlists pydeps
 	@mkdir -p build/typ/sp build/typ/drive
 	cd build/typ/sp && ngspice -b $(CURDIR)/benches/sp.sp > run.log 2>&1 || (tail -20 run.log; exit 1)
 	SIGNOFF_DIR=build/typ/sp $(PYTHON) -m vband.sp_post
 	cd build/typ/drive && ngspice -b $(CURDIR)/benches/drive.sp > run.log 2>&1 || (tail -20 run.log; exit 1)
 	SIGNOFF_DIR=build/typ/drive $(PYTHON) -m vband.drive_post
 
-loadpull: netlists
+loadpull: netlists pydeps
 	$(PYTHON) -m vband.loadpull_run --fingers $(FINGERS)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists layout
+test: netlists layout pydeps
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -111,7 +121,7 @@ LONG_HOLD_OUT ?= build/sim_long_hold
 LONG_HOLD_SIM := signoff sim signoff/long_hold/vband_pa_long_hold.toml drive --corner tt --samples 0 -j 1 --at fdrive=60g
 LONG_HOLD_AT = $(shell awk '/^\.param .* hold=/{for(i=1;i<=NF;i++) if($$i~/^(hold|holdmax)=[0-9.]+n$$/){split($$i,a,"=");sub(/n$$/,"",a[2]);printf "--at %s=%gn ",a[1],5*a[2]}}' benches/drive.sp)
 
-long-hold: netlists layout
+long-hold: netlists layout pydeps
 	@test "$(words $(LONG_HOLD_AT))" = 4 || { echo "make $@: no hold and holdmax in nanoseconds in benches/drive.sp"; exit 1; }
 	@normal="$(LONG_HOLD_SIM) --out $(LONG_HOLD_OUT)_normal"; long="$(LONG_HOLD_SIM) $(LONG_HOLD_AT)--out $(LONG_HOLD_OUT)_long"; \
 	for run in normal long; do \
@@ -122,7 +132,7 @@ long-hold: netlists layout
 		--normal "$$normal" $(LONG_HOLD_OUT)_normal --long "$$long" $(LONG_HOLD_OUT)_long
 
 # envelope model against the transistors at 55 and 65 GHz, typical; long, never in CI
-model-band: netlists layout model
+model-band: netlists layout model pydeps
 	$(PYTHON) -m vband.model_band --out build/sim_model_band --record $(RECORDS)/model_band.txt
 
 # drawn core: the kit's Nx=2 finger from its KLayout PCell, then one Magic script a cell
@@ -149,7 +159,7 @@ pex: layout netlists
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml || exit 1; done
 
 # tables and plots from the last sign-off runs in build/signoff and the records in runs/; simulates nothing
-datasheet:
+datasheet: pydeps
 	$(PYTHON) -m vband.datasheet
 
 clean:

@@ -7,6 +7,9 @@ vband_pa drive sweep at fdrive, available power stepped from 10 dB below the out
 * trapezoidal in place of the project's gear: gear's damping read the fast_cold gain 0.2 dB under S21 at 0.25 ps
 .option reltol=1e-4 method=trap
 .param vdd=1.2 iref=0.5m
+* the reference is charged at the 3.3 V rail it must come from, not at its node voltage
+.param vrail=3.3
+.csparam vrail={vrail}
 .param fdrive=60g start=0.5n ramp=0.1n hold=4n holdmax=20n steps=20 tstep=0.25p
 * 1: every finger's collector-emitter voltage and currents are kept, for the swing rows; 0: the power
 * figures only, for the envelope model testbench's whole sweep, which takes any finger count
@@ -198,7 +201,7 @@ end
 
 * figures for the post script
 let isup = -i(vsupply)
-let pdc = v(supply)*isup + v(iref)*$&irefdc
+let pdc = v(supply)*isup + $&vrail*$&irefdc
 let vb_out = v(xdut.b3)
 if $&probes eq 1
   let vce_pre1 = v(xdut.c1) - v(xdut.xpre.e1)

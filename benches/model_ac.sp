@@ -9,6 +9,9 @@ vband_pa envelope model, small-signal point at fdrive: gain, section impedances 
 .param vdd=1.2 iref=0.5m fdrive=60g
 .csparam fdrive={fdrive}
 .csparam irefdc={iref}
+* the reference is charged at the 3.3 V rail it must come from, not at its node voltage
+.param vrail=3.3
+.csparam vrail={vrail}
 
 * four copies, each with its own supply, reference and bias cell, so that one ac run serves them all
 
@@ -74,7 +77,7 @@ RNET netload 0 50
 set num_threads=1
 op
 let isup = -i(vsupplyw)
-let piref = v(irefw)*$&irefdc
+let piref = $&vrail*$&irefdc
 let ic1 = -i(l.xdut.xm12.xlfeed.lmain)
 let ic2 = -i(l.xdut.xm23.xlfeed.lmain)
 let ic3 = -i(l.xdut.xmout.xlfeed.lmain)

@@ -4,6 +4,9 @@ vband_pa envelope model, drive sweep of the compiled model at fdrive
 * a linear filter ahead of the model, for band-wide records: S21 at the frequency over S21 at fdrive
 .param filter_db=0 filter_deg=0
 .param ibias=1m viref=1.6
+* the reference is charged at the 3.3 V rail it must come from, not at its node voltage
+.param vrail=3.3
+.csparam vrail={vrail}
 .param gain_db1=7 psat_dbm1=10 smoothness1=2 early_db1=0 pearly_dbm1=0 phase_deg1=0 alpha1=0 beta1=0 iq1=3m idrive1=0 pknee_dbm1=0 order_low1=1 order_high1=0.5
 .param gain_db2=9 psat_dbm2=10 smoothness2=2 early_db2=0 pearly_dbm2=0 phase_deg2=0 alpha2=0 beta2=0 iq2=6m idrive2=0 pknee_dbm2=0 order_low2=1 order_high2=0.5
 .param gain_db3=8 psat_dbm3=10 smoothness3=2 early_db3=0 pearly_dbm3=0 phase_deg3=0 alpha3=0 beta3=0 iq3=7m idrive3=0 pknee_dbm3=0 order_low3=1 order_high3=0.5
@@ -47,7 +50,7 @@ pre_osdi ../build/model/vband_pa_env.osdi
 set num_threads=1
 dc vlevel $&pavs_first $&pavs_last $&pavs_step
 let isup = -i(vsupply)
-let pdc = v(supply)*isup + v(iref)*$&irefdc
+let pdc = v(supply)*isup + $&vrail*$&irefdc
 write model_sweep.raw level in_i in_q out_i out_q isup pdc
 .endc
 .end

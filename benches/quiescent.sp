@@ -6,6 +6,8 @@ vband_pa quiescent power, supply and reference ramped up from zero
 .include ../spice/vband_pa.spice
 .option reltol=1e-4 method=gear
 .param vdd=1.2 iref=0.5m
+* the reference is charged at the 3.3 V rail it must come from, not at its node voltage
+.param vrail=3.3
 
 XDUT rfin rfout vcc iref 0 vband_pa
 
@@ -27,7 +29,7 @@ RLOAD rfout 0 50
 .meas tran isupply_ma avg par('-i(VSUPPLY)*1e3') from=40n to=45n
 .meas tran vref_v avg v(iref) from=40n to=45n
 .meas tran isupply_early_ma avg par('-i(VSUPPLY)*1e3') from=30n to=35n
-.meas tran pdc_mw param='vdd*isupply_ma + vref_v*iref*1e3'
+.meas tran pdc_mw param='vdd*isupply_ma + vrail*iref*1e3'
 .meas tran drift_pct param='100*(isupply_ma-isupply_early_ma)/isupply_ma'
 
 .control
