@@ -91,6 +91,7 @@ def make_run(folder, levels=LEVELS, tail=None, drop=None, cut=None):
         "vce_out2": 1.1 + amplitude * np.sin(phase + np.pi),
         "ie_pre1": -(2e-3 + 1.5e-3 * amplitude * (1 + np.sin(phase))),
         "ie_out1": -(1e-3 + 0.5e-3 * amplitude * (1 + np.sin(phase))),
+        "ie_drv1": -(3e-3 + 0.2e-3 * amplitude * (1 + np.sin(phase))),
     }
     if drop:
         del vectors[drop]
@@ -161,6 +162,16 @@ def test_known_gain_and_compression(tmp_path):
     assert values["ie_peak_out1_ma"] == pytest.approx(1e3 * abs(vectors["ie_out1"][kept]).max(), rel=1e-5)
     assert values["ie_peak_max_ma"] == values["ie_peak_pre1_ma"]
 
+    # average over the last step's settled window: the sine averages out, leaving dc plus the amplitude term
+    last_amplitude = _output(_env_of(LEVELS[last]))
+    for stage, dc, slope in (("pre", 2e-3, 1.5e-3), ("drv", 3e-3, 0.2e-3), ("out", 1e-3, 0.5e-3)):
+        assert values[f"ie_avg_{stage}_ma"] == pytest.approx(1e3 * (dc + slope * last_amplitude), rel=2e-3)
+        assert values[f"ie_last_peak_{stage}_ma"] == pytest.approx(
+            1e3 * abs(vectors[f"ie_{stage}1"][final]).max(), rel=1e-5)
+        assert values[f"ie_last_peak_{stage}_ma"] == pytest.approx(
+            1e3 * (dc + 2 * slope * last_amplitude), rel=2e-3)
+    assert values["ie_avg_max_ma"] == max(values[f"ie_avg_{stage}_ma"] for stage in ("pre", "drv", "out"))
+
     # power into the output stage at the Psat step: 2 A x (1 + 2) mA per volt of amplitude, in phase
     saturated = _output(_env_of(LEVELS[int(np.argmax(pout))]))
     delivered = 0.5 * 2 * saturated * 3e-3 * saturated * np.cos(0.3)
@@ -214,12 +225,13 @@ def test_unsettled_plateau_fails(tmp_path):
     assert "plateau 4 " in result.stderr and "not settled" in result.stderr
 
 
-@pytest.mark.parametrize("drop", ["pdc", "v(rfin)", "env", "vb_out", "v(vce_drv1)"])
+@pytest.mark.parametrize("drop", ["pdc", "v(rfin)", "env", "vb_out", "v(vce_drv1)", "ie_drv1"])
 def test_missing_vector_fails(tmp_path, drop):
     make_run(tmp_path, drop=drop)
     result = module("vband.drive_post", tmp_path)
     assert result.returncode != 0
-    assert "no vector" in result.stderr or "no plot" in result.stderr or "no vce_drv" in result.stderr
+    assert "no vector" in result.stderr or "no plot" in result.stderr or "no vce_drv" in result.stderr \
+        or "no ie_drv" in result.stderr
 
 
 def test_missing_cpu_time_fails(tmp_path):

@@ -5,7 +5,8 @@ from rawfile import figures, module, ngspice
 
 from vband.band import BandError
 from vband.sparams import figures as sp_figures
-from vband.sparams import mu, network
+from vband.sparams import gain_figures
+from vband.sparams import SparamError, mu, network
 
 # tee pad of tests/cases/pad.sp: 10 ohm series at port 1, 100 ohm shunt, 20 ohm series at port 2
 SERIES_1, SHUNT, SERIES_2 = 10.0, 100.0, 20.0
@@ -37,10 +38,8 @@ def test_pad_matches_analytic(pad_run):
     assert np.abs(net.s[:, 1, 1] - expected[1, 1]).max() < 1e-3
 
 
-def test_sp_post_on_pad(pad_run):
-    result = module("vband.sp_post", pad_run)
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+def test_pad_figures(pad_run):
+    values = sp_figures(network(pad_run / "sp.raw"))
     expected = 20 * np.log10(np.abs(_pad_s()))
     assert values["s21_min_db"] == pytest.approx(expected[1, 0], abs=1e-3)
     assert values["s11_max_db"] == pytest.approx(expected[0, 0], abs=1e-2)
@@ -49,8 +48,46 @@ def test_sp_post_on_pad(pad_run):
     assert values["mu_min"] == pytest.approx(mu(_pad_s()), rel=1e-3)
     assert 55 <= values["f_s21_min_ghz"] <= 65
 
+
+def test_sp_post_fails_on_a_pad(pad_run):
+    # a passive pad has no frequency with gain, so mu has no active region to be judged in
+    result = module("vband.sp_post", pad_run)
+    assert result.returncode != 0 and "no active region" in result.stderr
     touchstone = skrf.Network(str(pad_run / "vband_pa.s2p"))
     assert np.abs(touchstone.s - _pad_s()).max() < 1e-3
+
+
+def _amp_s():
+    # nodes p1, p2, in, out of tests/cases/amp.sp; ports reduced from the nodal admittance
+    y = np.zeros((4, 4))
+    for a, b, ohm in ((0, 2, 10.0), (1, 3, 20.0), (2, 3, 2000.0)):
+        y[[a, b], [a, b]] += 1 / ohm
+        y[a, b] -= 1 / ohm
+        y[b, a] -= 1 / ohm
+    y[2, 2] += 1 / 100.0
+    y[3, 3] += 1 / 100.0
+    y[3, 2] += 0.1
+    ports = y[:2, :2] - y[:2, 2:] @ np.linalg.inv(y[2:, 2:]) @ y[2:, :2]
+    unit = np.eye(2)
+    return (unit - 50 * ports) @ np.linalg.inv(unit + 50 * ports)
+
+
+def test_sp_post_on_gain_stage(tmp_path):
+    ngspice("amp.sp", tmp_path)
+    (tmp_path / "amp.raw").rename(tmp_path / "sp.raw")
+    result = module("vband.sp_post", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    expected = _amp_s()
+    assert 20 * np.log10(abs(expected[1, 0])) > 10
+    assert values["s21_min_db"] == pytest.approx(20 * np.log10(abs(expected[1, 0])), abs=1e-3)
+    assert values["s11_max_db"] == pytest.approx(20 * np.log10(abs(expected[0, 0])), abs=1e-2)
+    assert values["mu_active_min"] == pytest.approx(mu(expected), rel=1e-3)
+    assert values["mu_min"] == pytest.approx(mu(expected), rel=1e-3)
+    assert values["s21_ripple_db"] == pytest.approx(0, abs=1e-4)
+    assert values["s21_band_over_below_db"] == pytest.approx(0, abs=1e-4)
+    touchstone = skrf.Network(str(tmp_path / "vband_pa.s2p"))
+    assert np.abs(touchstone.s - expected).max() < 1e-3
 
 
 def test_sp_post_fails_on_bad_input(pad_run, tmp_path):
@@ -105,3 +142,50 @@ def test_mu_min_found_in_band():
     short = skrf.Network(frequency=skrf.Frequency.from_f(freq[:-1], unit="hz"), s=s[:-1], z0=50)
     with pytest.raises(BandError):
         sp_figures(short)
+
+
+def _gain_net(freq_ghz, s21_db, s12=0.01):
+    freq = np.asarray(freq_ghz, dtype=float) * 1e9
+    s = np.zeros((len(freq), 2, 2), dtype=complex)
+    s[:, 1, 0] = 10 ** (np.asarray(s21_db, dtype=float) / 20)
+    s[:, 0, 1] = s12
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_figures_known_answer(order):
+    # a peak of 24 dB at 50 GHz under a band that runs 22 to 20 dB, or 20 to 22 dB
+    band = [22.0, 21.0, 20.0][::order]
+    net = _gain_net([0.1, 10, 30, 50, 55, 60, 65, 90, 120], [-40, -20, 3, 24, *band, 5, -3])
+    values = gain_figures(net)
+    assert values["s21_ripple_db"] == pytest.approx(2.0)
+    assert values["s21_band_over_below_db"] == pytest.approx(22.0 - 24.0)
+
+
+def test_gain_figures_band_above_the_peak_below():
+    net = _gain_net([0.1, 10, 30, 50, 55, 60, 65, 120], [-40, -20, 3, 10, 12, 14, 13, -3])
+    values = gain_figures(net)
+    assert values["s21_band_over_below_db"] == pytest.approx(4.0)
+    assert values["s21_ripple_db"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mu_active_skips_the_passive_region(order):
+    # mu is least at 1 GHz, where S21 is under 0 dB; the active least is at 60 or 90 GHz
+    freq = [0.1, 1, 30, 55, 60, 65, 90, 120]
+    s21 = np.array([-40, -30, 3, 20, 20, 20, 20, -5], dtype=float)
+    s12 = np.full(8, 0.001, dtype=complex)
+    s12[1] = 50.0
+    s12[4], s12[6] = (0.02, 0.03)[::order]
+    net = _gain_net(freq, s21, s12)
+    values = gain_figures(net)
+    assert sp_figures(net)["f_mu_min_ghz"] == pytest.approx(1)
+    worst = 4 if order == -1 else 6
+    gain = 10 ** (s21[worst] / 20)
+    assert values["mu_active_min"] == pytest.approx(1 / (abs(s12[worst]) * gain))
+    assert values["f_mu_active_min_ghz"] == pytest.approx(freq[worst])
+
+
+def test_gain_figures_fail_without_gain():
+    with pytest.raises(SparamError):
+        gain_figures(_gain_net([0.1, 50, 60, 120], [-10, -3, -2, -20]))

@@ -321,6 +321,23 @@ def analyse(transient_path, ac_path, csv_path=None, rusage_path=None, swing=True
             figures[f"ie_peak_{name}_ma"] = value
         figures["ie_peak_max_ma"] = max(currents.values())
 
+        # each stage's worst finger over the last step: its average over the settled window, and its peak
+        time = np.real(plot.get("time"))
+        window = PERIODS / f0
+        emitters = traces(plot, "ie_")
+        for stage in STAGES:
+            fingers = [finger for finger in emitters if _stage(finger) == stage]
+            if not fingers:
+                raise DriveError(f"no ie_{stage} vector in the run")
+            last = (time >= final.start) & (time <= final.end)
+            figures[f"ie_avg_{stage}_ma"] = max(1e3 * abs(average(time, emitters[finger], final.end, window))
+                                                for finger in fingers)
+            figures[f"ie_last_peak_{stage}_ma"] = max(1e3 * float(abs(emitters[finger][last]).max())
+                                                      for finger in fingers)
+        figures["ie_avg_max_ma"] = max(figures[f"ie_avg_{stage}_ma"] for stage in STAGES)
+        notes.append("ie_avg_<stage>_ma is the largest finger average over the last step's settled window, "
+                     "ie_last_peak_<stage>_ma the largest instant over that step")
+
         figures["pin_out_sat_dbm"] = dbm(output_stage_drive(plot, saturated.plateau, f0))
         notes.append("pin_out_sat_dbm is the power delivered into the output stage's IN port at the Psat step")
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from vband import raw
 from vband.band import BandError
-from vband.sparams import SparamError, figures, network
+from vband.sparams import SparamError, figures, gain_figures, network
 
 
 def main():
@@ -14,8 +14,9 @@ def main():
         sys.exit("sp_post: SIGNOFF_DIR is not set")
     try:
         net = network(folder / "sp.raw")
-        values = figures(net)
         net.write_touchstone(str(folder / "vband_pa.s2p"))
+        values = figures(net)
+        values.update(gain_figures(net))
     except (raw.RawError, BandError, SparamError, OSError) as error:
         sys.exit(f"sp_post: {error}")
     for name, value in values.items():

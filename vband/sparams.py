@@ -2,7 +2,7 @@ import numpy as np
 import skrf
 
 from vband import raw
-from vband.band import worst
+from vband.band import EDGE, select, worst
 
 BAND = (55e9, 65e9)
 STABILITY = (0.1e9, 120e9)
@@ -56,4 +56,28 @@ def figures(net):
     for key in list(out):
         if key.startswith("f_"):
             out[key] /= 1e9
+    return out
+
+
+def gain_figures(net):
+    # mu where the amplifier has gain: below about 25 GHz the high-pass networks hold S21 far under 0 dB,
+    # and there mu is only 1/|S22| of the passive output network
+    freq = net.f
+    s = net.s
+    s21 = db(s[:, 1, 0])
+    active = s21 >= 0
+    if not active.any():
+        raise SparamError("S21 is under 0 dB at every frequency, so mu has no active region")
+    out = {}
+    values = mu(s)[active]
+    index = int(np.argmin(values))
+    out["mu_active_min"] = float(values[index])
+    out["f_mu_active_min_ghz"] = float(freq[active][index]) / 1e9
+
+    _, band = select(freq, s21, *BAND)
+    below = freq < BAND[0] * (1 - EDGE)
+    if not below.any():
+        raise SparamError(f"no point below {BAND[0] / 1e9:g} GHz")
+    out["s21_ripple_db"] = float(band.max() - band.min())
+    out["s21_band_over_below_db"] = float(band.max() - s21[below].max())
     return out
