@@ -135,10 +135,10 @@ long-hold: netlists layout pydeps
 model-band: netlists layout model pydeps
 	$(PYTHON) -m vband.model_band --out build/sim_model_band --record $(RECORDS)/model_band.txt
 
-# drawn core: the kit's Nx=2 finger from its KLayout PCell, then one Magic script a cell
+# drawn stages: the kit's Nx=2 finger from its KLayout PCell, then one Magic script a cell
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := driver output_stage
+DRAWN := predriver driver output_stage
 
 build/layout/npn13G2_nx2.gds: layout/kit_cells.py
 	@mkdir -p build/layout

@@ -1,4 +1,4 @@
-vband_pa driver and output stage, power gain of each stage and loss of each network in place at 60 GHz
+vband_pa pre-driver, driver and output stage, power gain of each stage and loss of each network in place at 60 GHz
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -46,19 +46,21 @@ set num_threads=1
 ac lin 1 60g 60g
 
 * power into the next network over power into the stage, each from its port voltage and sense current
+let pre_pin = 0.5 * (real(v(b1)) * real(i(vprein)) + imag(v(b1)) * imag(i(vprein)))
+let pre_pload = 0.5 * (real(v(c1)) * real(i(vpreout)) + imag(v(c1)) * imag(i(vpreout)))
 let drv_pin = 0.5 * (real(v(b2)) * real(i(vdrvin)) + imag(v(b2)) * imag(i(vdrvin)))
 let drv_pload = 0.5 * (real(v(c2)) * real(i(vdrvout)) + imag(v(c2)) * imag(i(vdrvout)))
 let out_pin = 0.5 * (real(v(b3)) * real(i(voutin)) + imag(v(b3)) * imag(i(voutin)))
 let out_pload = 0.5 * (real(v(c3)) * real(i(voutout)) + imag(v(c3)) * imag(i(voutout)))
+let pre_gp_db = 10 * log10(pre_pload / pre_pin)
 let drv_gp_db = 10 * log10(drv_pload / drv_pin)
 let out_gp_db = 10 * log10(out_pload / out_pin)
+echo "pre_gp_db = $&pre_gp_db"
 echo "drv_gp_db = $&drv_gp_db"
 echo "out_gp_db = $&out_gp_db"
 
 * each network's loss between the real impedances around it
 let min_in = 0.5 * (real(v(rfin_die)) * real(i(vinsense)) + imag(v(rfin_die)) * imag(i(vinsense)))
-let pre_pin = 0.5 * (real(v(b1)) * real(i(vprein)) + imag(v(b1)) * imag(i(vprein)))
-let pre_pload = 0.5 * (real(v(c1)) * real(i(vpreout)) + imag(v(c1)) * imag(i(vpreout)))
 let mout_out = 0.5 * (real(v(rfout_net)) * real(i(voutsense)) + imag(v(rfout_net)) * imag(i(voutsense)))
 let match_in_loss_db = 10 * log10(min_in / pre_pin)
 let match_12_loss_db = 10 * log10(pre_pload / drv_pin)

@@ -14,8 +14,8 @@ currents rise in proportion to absolute temperature, which holds a finger's tran
 gain spread between the corners. The reference, the reference follower and each stage follower are built
 from repeated identical instances, so their mismatch draws average.
 
-The driver and the output stage with their own resistors and decoupling capacitors form the drawn core. The
-matching networks, the inductors, the pre-driver and the bias cell are placed outside it. The core's emitter
+The pre-driver, the driver and the output stage with their own resistors and decoupling capacitors are the
+drawn stages. The matching networks, the inductors and the bias cell are placed outside them. The emitter
 return and each port lead carry a hand-estimated series inductance in the top-level netlist, because the
 extraction holds capacitance only.
 
@@ -166,14 +166,19 @@ nine loads) judged seven loads as oscillating, because its lossless tuners take 
 networks now carry at the base. The contours are therefore a record of the first cut's choice, and the
 present load is judged by the amplifier's own sp and drive testbenches.
 
-Layout of the core
-------------------
+Layout of the stages
+--------------------
 
-The driver and the output stage are drawn by short Magic scripts. The fingers stand in one row at a fixed
-pitch with the kit's npn13G2 cell, each with an identical rsil ballast in the same orientation. A common
+The pre-driver, the driver and the output stage are drawn by short Magic scripts that share one finger
+row (``layout/finger_row.tcl``). The fingers stand in one row at a fixed pitch with the kit's npn13G2 cell,
+each with an identical rsil ballast in the same orientation. A common
 emitter bar on the widest available metal runs to the ground return, and the base and collector bars are fed
 from the middle, so every finger sees the same path. The cell's decoupling capacitor and stabilising
 resistors are placed beside the row, and the cell has its own VCC port for them.
+
+.. figure:: predriver_layout.png
+
+   The pre-driver, two fingers with 9.5 um base resistors (``make layout-png``).
 
 .. figure:: driver_layout.png
 
@@ -185,7 +190,7 @@ resistors are placed beside the row, and the cell has its own VCC port for them.
 
 Each drawn cell passes DRC and LVS in its own configuration, and the sign-off verdicts table gives the
 result. The output stage carries a planted layout fault, a shorted ballast, which LVS must catch. Every
-locked row is judged with the two cells taken from their extracted layouts, with capacitance only.
+locked row is judged with the three stages taken from their extracted layouts, with capacitance only.
 
 Limits not met
 --------------
@@ -196,6 +201,11 @@ The driver's own row, its power gain in place at slow_hot, is out of reach. Thre
 ``runs/driver_gain_1.txt`` to ``runs/driver_gain_3.txt``. More driver current and a lighter load through
 match_23 each raised the gain to the limit but brought mu at fast_cold under 1 below the band. The row is
 the project's own budget for one stage. The amplifier's S21 at slow_hot, which the budget serves, is met.
+
+The pre-driver's own row, its power gain in place at slow_hot, is not met either. On the extracted cell it
+gives 8.90 dB at tt and 5.45 dB at slow_hot against 7 dB, so the stage starts 1.1 dB under its 10 dB budget at
+typical and loses 3.45 dB where the budget allows 3 dB (``runs/layout.txt``). The row stands in the pending
+rows.
 
 The stretch row on PAE at typical is not met. PAE, Psat and the gain at slow_hot pull against each other
 through the current density, and the output stage's stabilisation costs in-band gain at every corner.

@@ -19,17 +19,19 @@ A finger is one npn13G2 with Nx=2 and its own rsil emitter ballast, and every st
 separate instances. The stage currents rise in proportion to absolute temperature, from 1.46 mA a finger in
 the pre-driver and driver and 1.2 mA in the output stage at 27 C, which narrows the gain spread between the
 corners. The reference, the reference follower and each stage follower are nine repeated instances, so that
-their mismatch draws average. The driver and the output stage are drawn in Magic (`layout/`) and every
-locked row is judged on their extracted netlists. IREF enters the bias cell's 2 VBE node, which sits at 1.5 to 1.76 V, so
+their mismatch draws average. The three gain stages are drawn in Magic (`layout/`) and every locked row
+is judged on their extracted netlists. IREF enters the bias cell's 2 VBE node, which sits at 1.5 to 1.76 V, so
 it must come from a source with at least 2.1 V of compliance (the SoC's 3.3 V I/O rail).
 
 ## Results
 
 Every row of the specification at every corner, with its netlist kind and the run that made it, is in the
 datasheet (`doc/datasheet.rst` and its generated tables). The figures below come from `signoff run
-signoff/vband_pa.toml`, run by `.ci/run` on a clean clone of this revision. The driver and the output stage
-are simulated from their extracted netlists (capacitance only), and the bias cell, the pre-driver and the
-networks from their schematic and SPICE netlists. Psat and PAE are held on the transistors at tt and on the
+signoff/vband_pa.toml`, run by `.ci/run` on a clean clone of revision 92024c9, before the pre-driver was
+drawn. The driver and the output stage are simulated there from their extracted netlists (capacitance only),
+and the bias cell, the pre-driver and the networks from their schematic and SPICE netlists. With the
+pre-driver extracted as well, S21 at tt falls by 0.44 dB to 20.35 dB at 65 GHz and S11 rises to -16.4 dB
+(runs/predriver_extracted.txt). Psat and PAE are held on the transistors at tt and on the
 envelope model at every corner.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
@@ -53,7 +55,8 @@ slow_hot, 10.02 % against the transistors' 10.06 %, is the model row with the le
 output stage draws about 0.65 mA more than in the amplifier, since a passive source feeds it a clean sine
 where the driver does not (runs/pae_model_1.txt to runs/pae_model_3.txt). The driver's own row (at least
 7 dB of power gain in place) misses at slow_hot with 6.75 dB and is recorded as out of reach after three
-attempts. Over 20 mismatch samples the quiescent power is at most 24.7 mW.
+attempts. The pre-driver's own row of the same kind misses at slow_hot with 5.45 dB on its extracted cell
+and is pending (runs/layout.txt). Over 20 mismatch samples the quiescent power is at most 24.7 mW.
 
 ## Sign-off
 
@@ -82,7 +85,7 @@ power row (4.58 dBm at slow_hot against 5 dBm), and the shorted output ballast b
 | `make typ` | builds the netlists from xschem and runs the sp and drive testbenches at tt in ngspice on the schematic, printing S21 over the band and the drive sweep's figures |
 | `make test` | the test command: pytest on the Python product code, then `signoff run` on each configuration in `signoff/` |
 | `make loadpull FINGERS=6` | load-pull of the output stage at 60 GHz over a Smith-chart grid at tt, slow_hot and fast_cold |
-| `make layout` | draws the driver and output stage with Magic into `build/layout/`; `make layout-png` redraws `doc/*_layout.png` |
+| `make layout` | draws the pre-driver, driver and output stage with Magic into `build/layout/`; `make layout-png` redraws `doc/*_layout.png` |
 | `make pex` | extracts the drawn cells to `build/extracted/` through `signoff extract` |
 | `make corners` | every testbench at the four corners (the model testbench at tt only), and sp, kick, bias, quiescent and drive at the four crossings, into `runs/corners.txt` and `runs/crossings.txt` |
 | `make model` | compiles the envelope model `model/vband_pa_env.va` with OpenVAF into `build/model/` |
