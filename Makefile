@@ -6,7 +6,8 @@ OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 export SPICE_USERINIT_DIR := $(CURDIR)/build/spiceinit
 export PDK := ihp-sg13g2
 
-.PHONY: all pydeps netlists typ loadpull test corners corner-records long-hold layout layout-png pex datasheet clean model model-band
+.PHONY: all pydeps netlists typ loadpull test corners corner-records long-hold layout layout-png pex datasheet clean model model-band \
+	model-params
 
 all: netlists
 
@@ -134,6 +135,16 @@ long-hold: netlists layout pydeps
 # envelope model against the transistors at 55 and 65 GHz, typical; long, never in CI
 model-band: netlists layout model pydeps
 	$(PYTHON) -m vband.model_band --out build/sim_model_band --record $(RECORDS)/model_band.txt
+
+# the envelope model's corner files from the last sign-off run into model/; every one is checked with
+# model/example.sp before any is copied, so model/ never holds corners of two runs
+MODEL_RUNS := build/signoff/vband_pa/spec/model
+MODEL_CARDS = $(foreach corner,$(CORNERS),$(MODEL_RUNS)/$(corner)/vband_pa_env_$(corner).inc)
+
+model-params: model pydeps
+	@test -n "$(CORNERS)" || { echo "make $@: no corners read from signoff/vband_pa.limits.toml"; exit 1; }
+	$(PYTHON) -m vband.model_card $(MODEL_CARDS) --work build/model_card
+	cp $(MODEL_CARDS) model/
 
 # drawn core: the kit's Nx=2 finger from its KLayout PCell, then one Magic script a cell
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

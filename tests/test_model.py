@@ -181,7 +181,7 @@ def test_compiled_model_follows_the_laws(tmp_path):
     assert [row["pout_dbm"] for row in rows] == pytest.approx(list(10 * np.log10(pout / 1e-3)), abs=1e-3)
     turned = [cmath.exp(1j * math.radians(row["phase_deg"] - value)) for row, value in zip(rows, phase)]
     assert turned == pytest.approx([1.0] * len(rows), abs=1e-4)
-    pdc = 1.2 * (current + point.bias_a) + 1.6 * 0.5e-3
+    pdc = 1.2 * (current + point.bias_a) + 3.3 * 0.5e-3
     pae = 100 * (pout - pavs) / pdc
     assert [row["pae_pct"] for row in rows] == pytest.approx(list(pae), rel=1e-3)
 

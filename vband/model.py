@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vband import drive, envelope, raw
+from vband import drive, envelope, model_card, raw
 from vband.compare import abs_error_db
 from vband.power import PowerError, average, dbm, phasor, power
 from vband.settle import SEPARATION_S, SettleError, Window, judge
@@ -587,6 +587,18 @@ def model_rows(values):
     return rows[:last + 1]
 
 
+def write_card(corner, sections, point, figures):
+    # the fitted card and the section gains, for a system deck at this corner
+    card = {name: value for name, value in model_params(sections, point, corner).items() if name != "vdd"}
+    path = corner.folder / model_card.file_name(corner.name)
+    try:
+        model_card.write(path, card, {name: figures[name] for name in model_card.GAINS},
+                         model_card.header(corner, corner.netlist, point.frequency, figures))
+    except (model_card.CardError, KeyError) as error:
+        raise ModelError(f"{path}: {error}") from None
+    return path
+
+
 def sweep_figures(rows):
     return {"gain_ss_db": rows[0]["gain_db"], "psat_dbm": max(row["pout_dbm"] for row in rows),
             "pae_peak_pct": max(row["pae_pct"] for row in rows)}
@@ -694,6 +706,7 @@ def run(corner, whole=False):
             figures.update(result)
             figures["ibias_ma"] = 1e3 * point.bias_a
             figures["piref_mw"] = 1e3 * point.quiescent["piref"]
+            notes.append(f"model card: {write_card(corner, sections, point, figures)}")
 
             if transistors is not None:
                 measured, rows = transistors.result()
