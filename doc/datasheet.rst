@@ -139,6 +139,55 @@ driven by a clean sine through a passive network (``runs/pae_model_2.txt``), and
 that difference. Its peak PAE at slow_hot, 10.02 % against the transistors' 10.06 %, is the model row with
 the least margin (``runs/pae_model_3.txt``).
 
+Using the model in ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model testbench writes the fitted parameters of its corner into its run folder as an ngspice include,
+``vband_pa_env_CORNER.inc``. Every corner's file defines the same model card, ``vband_pa_fit``, so a deck
+takes any corner by changing one line. The file also sets the three section gains at small drive
+(``section1_gain_db`` to ``section3_gain_db``) as parameters, and its head names the corner with its supply
+and temperature, the command and run folder, the revision and the netlist kind. ``make model-params``
+copies the four corners' files of the last sign-off run (``build/signoff/vband_pa/spec/model/CORNER/``)
+into ``model/``. It checks every file first, and copies none when a corner's file is missing, cannot be
+read or fails the gain check below.
+
+A deck loads the compiled model (``build/model/vband_pa_env.osdi`` from ``make model``) and one corner's
+file, as ``model/example.sp`` does:
+
+.. code-block:: text
+
+   .include vband_pa_env_tt.inc
+   NPA in_i in_q out_i out_q vcc iref 0 vband_pa_fit
+   .control
+   pre_osdi ../build/model/vband_pa_env.osdi
+   op
+   .endc
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Terminal
+     - Function
+   * - in_i, in_q
+     - in-phase and quadrature parts of the input voltage, loaded by 50 ohm
+   * - out_i, out_q
+     - in-phase and quadrature parts of the output voltage, driven through 50 ohm
+   * - vcc
+     - supply current of the three sections and the bias cell, which does not depend on the voltage
+   * - iref
+     - reference input, held at the fitted IREF node voltage (``viref``)
+   * - vss
+     - ground
+
+The power at a port is the sum of the squared in-phase and quadrature voltages over 100 ohm, and the carrier
+is 60 GHz. ``ngspice -b model/example.sp`` drives the model at -50 dBm of available power from a 50 ohm
+source and prints its gain, the sum of the file's section gains, the phase and the supply current. The gain
+must match the sum of the section gains within 0.1 dB. ``make model-params`` holds every corner to this
+before it copies, and ``tests/test_model_card.py`` holds a tt file and its garbled copies. The tt and
+slow_hot files in ``model/`` at this revision come from ``signoff sim`` runs of the model testbench on the
+extracted core, each named in its head, and are replaced by the files of CI's run.
+
 Load-pull and output stage
 --------------------------
 

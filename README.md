@@ -87,6 +87,7 @@ power row (4.58 dBm at slow_hot against 5 dBm), and the shorted output ballast b
 | `make corners` | every testbench at the four corners (the model testbench at tt only), and sp, kick, bias, quiescent and drive at the four crossings, into `runs/corners.txt` and `runs/crossings.txt` |
 | `make model` | compiles the envelope model `model/vband_pa_env.va` with OpenVAF into `build/model/` |
 | `make model-band` | the model against the transistors at 55 and 65 GHz at tt, into `runs/model_band.txt` |
+| `make model-params` | copies the envelope model's four corner files (`vband_pa_env_CORNER.inc`) of the last sign-off run into `model/`, after checking each with `model/example.sp` |
 | `make datasheet` | the datasheet's tables and plots from the runs that CI and `make corners` leave in `build/` |
 | `make long-hold` | the drive sweep at tt with the deck's hold and with five times it, and their difference in Pout and peak PAE, into `runs/long_hold.txt` |
 
