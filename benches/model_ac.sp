@@ -37,10 +37,9 @@ VSRCH srch 0 dc 0 ac 1
 RSRCH srch rfinh 50
 XS1H rfinh b2h vcch vb1h vb2h 0 model_section1
 VIN2H b2h b2sh 0
-XS2H b2sh b3h vcch vb3h coreh 0 model_section2
+XS2H b2sh b3h vcch vb3h 0 model_section2
 VIN3H b3h b3sh 0
-XS3H b3sh rfouth vcch coreh 0 model_section3
-LRETURNH coreh 0 3p
+XS3H b3sh rfouth vcch 0 model_section3
 RLOADH rfouth 0 50
 
 * section 1 alone, open at the driver input, driven by a test current to find its output impedance
@@ -63,8 +62,7 @@ RIREFB irefb 0 1meg
 XBIASB irefb vccb vb1b vb2b vb3b 0 bias_mirror
 RSRCB rfinb 0 50
 XS1B rfinb b2b vccb vb1b vb2b 0 model_section1
-XS2B b2b b3b vccb vb3b coreb 0 model_section2
-LRETURNB coreb 0 3p
+XS2B b2b b3b vccb vb3b 0 model_section2
 ITESTB 0 b3b dc 0 ac 1
 
 * output network alone on its load, for the first drive step as the drive sweep sets it

@@ -22,7 +22,6 @@ vband_pa envelope model, driver input impedance in section 1's sweep at fdrive, 
 
 * section 1's sweep as benches/model_stage.sp wires it, at small signal
 XBIAS iref vcc vb1 vb2 vb3 0 bias_mirror
-LRETURN core 0 3p
 VSUPPLY supply 0 {vdd}
 LLEAD supply lead 0.5n
 RLEAD lead vcc 0.5
@@ -32,7 +31,7 @@ VAC open 0 dc 0 ac 1
 RSOURCE open in 50
 XS1 in out vcc vb1 vb2 0 model_section1
 VOUT out out_next 0
-XS2 out_next b3 vcc vb3 core 0 model_section2
+XS2 out_next b3 vcc vb3 0 model_section2
 RTERM b3 term_l {rterm1}
 LTERM term_l term_c {lterm1}
 CTERM term_c 0 {cterm1}
@@ -41,7 +40,7 @@ LIDLE idle_r idle_l {lidle}
 CIDLE idle_l idle {cidle}
 LIDLECHOKE vb3 idle {lchoke}
 RIDLECHOKE vb3 idle {rchoke}
-XS3 idle rfout vcc core 0 model_section3
+XS3 idle rfout vcc 0 model_section3
 RLOAD rfout 0 50
 
 .control

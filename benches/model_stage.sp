@@ -36,7 +36,6 @@ vband_pa envelope model, drive sweep of one section at fdrive, staircase set ins
 .csparam tlimit={start+steps*(ramp+holdmax)}
 
 XBIAS iref vcc vb1 vb2 vb3 0 bias_mirror
-LRETURN core 0 3p
 
 * supply through the package lead; the swept section's own feed is sensed
 VSUPPLY supply 0 {vdd}
@@ -55,7 +54,7 @@ VTSTART tstart 0 dc {start*1e9}
 BENV env 0 V=v(old)+(v(new)-v(old))*min(max((time-v(tstart)*1n)/{ramp},0),1)
 BSOURCE open 0 V=v(env)*sin(6.283185307*{fdrive}*time)
 
-* the whole circuit stays on the shared supply and emitter return; the chain is cut at the swept
+* the whole circuit stays on the shared supply; the chain is cut at the swept
 * section's input, and the stages after it stay driven up to a passive load at fdrive, sensed by VTAIL,
 * so that the sweep ends when that chain, not the section alone, is compressed by compression_end
 * sense sources at the section's input and output, and on its base feed
@@ -69,7 +68,7 @@ VTAIL chain load 0
 RSOURCE open in 50
 VBASE vb1 vb1_section 0
 XS1 in_section out vsection vb1_section vb2 0 model_section1
-XS2 out_next chain vcc vb3 core 0 model_section2
+XS2 out_next chain vcc vb3 0 model_section2
 RTERM load term_l {rterm}
 LTERM term_l term_c {lterm}
 CTERM term_c 0 {cterm}
@@ -80,7 +79,7 @@ LIDLE idle_r idle_l {lidle}
 CIDLE idle_l idle {cidle}
 LIDLECHOKE vb3 idle {lchoke}
 RIDLECHOKE vb3 idle {rchoke}
-XS3 idle rfout vcc core 0 model_section3
+XS3 idle rfout vcc 0 model_section3
 RLOAD rfout 0 50
 .elseif (section == 2)
 * pre-driver idle, its output closed by the driver's input impedance
@@ -94,14 +93,14 @@ CBLOCK source_r source {cblock}
 CSHUNT source 0 {cshunt}
 XSOURCE source in vcc base_feed 0 match_12
 VBASE vb2 base_feed 0
-XS2 in_section out vsection vb3 core 0 model_section2
-XS3 out_next chain vcc core 0 model_section3
+XS2 in_section out vsection vb3 0 model_section2
+XS3 out_next chain vcc 0 model_section3
 RLOAD load 0 50
 .else
 * pre-driver and driver idle, the driver's output closed by the output stage's input impedance
 RIDLE rfin 0 50
 XS1 rfin b2 vcc vb1 vb2 0 model_section1
-XS2 b2 b3 vcc vb3 core 0 model_section2
+XS2 b2 b3 vcc vb3 0 model_section2
 RTERM b3 term_l {rterm}
 LTERM term_l term_c {lterm}
 CTERM term_c 0 {cterm}
@@ -110,7 +109,7 @@ CBLOCK source_r source {cblock}
 CSHUNT source 0 {cshunt}
 XSOURCE source in vcc base_feed 0 match_23
 VBASE vb3 base_feed 0
-XS3 in_section out vsection core 0 model_section3
+XS3 in_section out vsection 0 model_section3
 VJOIN out_next chain 0
 RLOAD load 0 50
 .endif

@@ -6,8 +6,10 @@ vband_pa small-signal s-parameters from 0.1 to 120 GHz
 .include ../spice/vband_pa.spice
 .option reltol=1e-4 method=gear
 .param vdd=1.2 iref=0.5m
+* every emitter return scaled by kreturn, for the stability rows at zero and twice the estimates
+.param kreturn=1
 
-XDUT rfin rfout vcc iref 0 vband_pa
+XDUT rfin rfout vcc iref 0 vband_pa kreturn={kreturn}
 
 * supply through the package lead
 VSUPPLY supply 0 {vdd}

@@ -13,20 +13,22 @@ LRFIN rfin rfin_die 20p
 VINSENSE rfin_die rfin_net 0
 XMIN rfin_net b1 vb1 0 match_in
 VPREIN b1 b1_stage 0
-XPRE b1_stage c1_stage vcc 0 predriver
+XPRE b1_stage c1_stage vcc pre_vss predriver
 VPREOUT c1_stage c1 0
 XM12 c1 b2 vcc vb2 0 match_12
 VDRVIN b2 b2_stage 0
-XDRV b2_stage c2_stage vcc core_vss driver
+XDRV b2_stage c2_stage vcc drv_vss driver
 VDRVOUT c2_stage c2 0
 XM23 c2 b3 vcc vb3 0 match_23
 VOUTIN b3 b3_stage 0
-XOUT b3_stage c3_stage vcc core_vss output_stage
+XOUT b3_stage c3_stage vcc out_vss output_stage
 VOUTOUT c3_stage c3 0
 XMOUT c3 rfout_net vcc 0 match_out
 VOUTSENSE rfout_net rfout_die 0
 LRFOUT rfout_die rfout 20p
-LRETURN core_vss 0 3p
+LRETPRE pre_vss 0 {lreturn_pre}
+LRETDRV drv_vss 0 {lreturn_drv}
+LRETOUT out_vss 0 {lreturn_out}
 
 * supply through the package lead
 VSUPPLY supply 0 {vdd}

@@ -1,6 +1,6 @@
 * match_12: pre-driver collector to driver base, shunt l, series c, shunt l
 * sizes from the load-pull choice and the matching steps, tuned in that order
-.subckt match_12 A B VCC VB2 VSS lcollector=92p cseries=7.71u lbase=882p
+.subckt match_12 A B VCC VB2 VSS lcollector=64.5p cseries=18.3u lbase=529p
 * collector feed, resonates the pre-driver output
 XLCOLLECTOR A coldc ind_q15 l={lcollector}
 * cold end, 2.2 pF, under 2 ohm over the band at 0.9 cap

@@ -1,6 +1,6 @@
 * match_23: driver collector to output-stage base, shunt l, series c, shunt l
 * sizes from the load-pull choice and the matching steps, tuned in that order
-.subckt match_23 A B VCC VB3 VSS lcollector=246p cseries=41.67u lbase=519p
+.subckt match_23 A B VCC VB3 VSS lcollector=382p cseries=46.9u lbase=600p
 * collector feed, resonates the driver output
 XLCOLLECTOR A coldc ind_q15 l={lcollector}
 * cold end, 2.2 pF, under 2 ohm over the band at 0.9 cap

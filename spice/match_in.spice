@@ -1,6 +1,6 @@
 * match_in: 50 ohm to the pre-driver base, high-pass l-section
 * sizes from the load-pull choice and the matching steps, tuned in that order
-.subckt match_in RFIN B VB1 VSS cseries=5.39u lshunt=117p
+.subckt match_in RFIN B VB1 VSS cseries=4.71u lshunt=120p
 * series dc block, sets the match with lshunt
 XCSERIES RFIN B cap_cmim w={cseries} l={cseries}
 * shunt match, feeds the base from vb1

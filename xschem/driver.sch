@@ -54,7 +54,11 @@ C {lab_pin.sym} 1500 70 0 0 {name=lrb4p lab=IN}
 C {lab_pin.sym} 1500 130 0 0 {name=lrb4m lab=b4}
 C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CDEC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 270 0 0 {name=lcd1 lab=VCC}
-C {lab_pin.sym} -100 330 0 0 {name=lcd2 lab=VSS}
+C {lab_pin.sym} -100 330 0 0 {name=lcd2 lab=dec}
+C {sg13g2_pr/rsil.sym} -100 450 0 0 {name=RDEC w=1e-6 l=1.2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 420 0 0 {name=lrd1 lab=dec}
+C {lab_pin.sym} -100 480 0 0 {name=lrd2 lab=VSS}
+T {RDEC: rsil 1 x 1.2 um, about 12 ohm under CDEC. CDEC returns through the stage's own emitter return, and undamped the pair resonates near 100 GHz, where it took mu under 1.1 at fast_cold} -140 520 0 0 0.2 0.2 {}
 T {Q1 to Q4: four Nx=2 fingers at 1.2 mA each, the stage between 1 and 6 fingers} 360 -90 0 0 0.2 0.2 {}
 T {RE1 to RE4: rsil 2 x 0.5 um, about 6 ohm of ballast a finger} 460 160 0 0 0.2 0.2 {}
 T {RB1 to RB4: rsil 1 x 0.5 um, about 12 ohm a finger; the trapped damping branch at the base in match_12 does the rest} 260 160 0 0 0.2 0.2 {}
