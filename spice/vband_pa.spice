@@ -16,6 +16,12 @@
 .subckt vband_pa RFIN RFOUT VCC IREF VSS kreturn=1
 XBIAS IREF VCC VB1 VB2 VB3 VSS bias_mirror
 
+* supply decoupling at the VCC pad, damped
+* the package lead closes a loop through the three stages near 6 GHz, which rang with a Q near 28 at
+* fast_cold once match_12 passed more low-frequency gain; about 29 pF with 1.4 ohm brings it under 6
+XCSUPPLY VCC supply_damp cap_cmim w=140u l=140u
+XRSUPPLY supply_damp VSS VSS rsil w=10u l=1u m=1 b=0
+
 * signal path
 XMIN rfin_die b1 VB1 VSS match_in
 XPRE b1 c1 VCC pre_vss predriver
