@@ -223,11 +223,13 @@ row (``layout/finger_row.tcl``). The fingers stand in one row at a fixed pitch w
 each with an identical rsil ballast in the same orientation. A common
 emitter bar on the widest available metal runs to the ground return, and the base and collector bars are fed
 from the middle, so every finger sees the same path. The cell's decoupling capacitor and stabilising
-resistors are placed beside the row, and the cell has its own VCC port for them.
+resistors are placed beside the row, and the cell has its own VCC port for them. The capacitor's bottom
+plate returns to the emitter bar through a 1 x 1.2 um rsil (RDEC), drawn under the bar's end, which damps
+the capacitor against the stage's emitter return.
 
 .. figure:: predriver_layout.png
 
-   The pre-driver, two fingers with 9.5 um base resistors (``make layout-png``).
+   The pre-driver, two fingers with 8.24 um base resistors (``make layout-png``).
 
 .. figure:: driver_layout.png
 
@@ -250,10 +252,12 @@ The driver's own row, its power gain in place at slow_hot, is out of reach. Thre
 ``runs/driver_gain_1.txt`` to ``runs/driver_gain_3.txt``. More driver current and a lighter load through
 match_23 each raised the gain to the limit but brought mu at fast_cold under 1 below the band. The row is
 the project's own budget for one stage. The amplifier's S21 at slow_hot, which the budget serves, is met.
+With the present networks the extracted driver misses the row at tt, slow_hot and slow_cold, with 6.67 dB at
+tt and 5.07 dB at slow_hot (``runs/layout.txt``).
 
 The pre-driver's own row, its power gain in place at slow_hot, is not met either. On the extracted cell it
-gives 8.90 dB at tt and 5.45 dB at slow_hot against 7 dB, so the stage starts 1.1 dB under its 10 dB budget at
-typical and loses 3.45 dB where the budget allows 3 dB (``runs/layout.txt``). The row stands in the pending
+gives 7.61 dB at tt and 4.15 dB at slow_hot against 7 dB, so the stage starts 2.4 dB under its 10 dB budget at
+typical and loses 3.46 dB where the budget allows 3 dB (``runs/layout.txt``). The row stands in the pending
 rows.
 
 The stretch row on PAE at typical is not met. PAE, Psat and the gain at slow_hot pull against each other

@@ -2,6 +2,8 @@
 set ballast_width 2.0
 set ballast_length 0.5
 set base_width 1.0
+set rdec_width 1.0
+set rdec_length 1.2
 set pitch 9.0
 
 proc rect {layer x1 y1 x2 y2} {
@@ -40,6 +42,7 @@ select top cell
 set ballast [device ballast sg13g2::rsil ballast w $ballast_width l $ballast_length bar 0 guard 0]
 set base [device base sg13g2::rsil base w $base_width l $base_length bar 0 guard 0]
 set cdec [device cdec sg13g2::cap_cmim cdec w $cdec_size l $cdec_size]
+set rdec [device rdec sg13g2::rsil rdec w $rdec_width l $rdec_length bar 0 guard 0]
 
 # rows of the column, npn origin at y = 0
 set head_top -4.6
@@ -108,17 +111,32 @@ for {set i 0} {$i < $fingers} {incr i} {
     label b$k c metal1
 }
 
-# decoupling capacitor, top plate on VCC and bottom plate to the ground bar
+# decoupling capacitor, top plate on VCC and bottom plate (dec) on metal5 over to RDEC
 set cdec_x [expr {$cdec_edge - 0.6 - $cdec_size / 2.0}]
 set cdec_y [expr {$bar_bottom - 0.6 + $cdec_size / 2.0}]
 place $cdec $cdec_x $cdec_y
-rect metal5 $cdec_edge $ground_bottom -4.55 [expr {$ground_head + 0.1}]
-rect metal6 [expr {$cdec_edge + 1.0}] [expr {$ground_bottom - 0.5}] -4.05 [expr {$ground_head + 0.5}]
-foreach via {via5 via6} {
-    rect $via [expr {$cdec_edge + 1.5}] $ground_bottom -4.55 [expr {$ground_head + 0.1}]
-}
 set plate_left [expr {$cdec_x - $cdec_size / 2.0 + 0.2}]
 rect metal6 [expr {$plate_left - 4.0}] [expr {$cdec_y - 2.0}] [expr {$plate_left + 1.0}] [expr {$cdec_y + 2.0}]
+
+# RDEC under the bar's left end, lower head on dec and upper head stacked up to the bar
+set rdec_x [expr {$cdec_edge + 3.0}]
+set rdec_top -6.0
+set rdec_bottom [expr {$rdec_top - ($rdec_length + 0.4)}]
+place $rdec $rdec_x [expr {$rdec_top - ($rdec_length / 2 + 0.2)}]
+
+rect metal5 $cdec_edge [expr {$rdec_bottom - 0.8}] [expr {$rdec_x + 0.5}] [expr {$rdec_bottom + 0.1}]
+rect metal2 [expr {$rdec_x - 0.5}] [expr {$rdec_bottom - 0.8}] [expr {$rdec_x + 0.5}] [expr {$rdec_bottom + 0.1}]
+foreach via {via2 via3 via4} {
+    rect $via [expr {$rdec_x - 0.5}] [expr {$rdec_bottom - 0.8}] [expr {$rdec_x + 0.5}] [expr {$rdec_bottom + 0.1}]
+}
+box [expr {$cdec_edge + 0.2}]um [expr {$rdec_bottom - 0.8}]um [expr {$cdec_edge + 1.2}]um [expr {$rdec_bottom + 0.1}]um
+label dec c metal5
+
+rect metal6 [expr {$rdec_x - 1.5}] [expr {$rdec_top - 0.6}] [expr {$rdec_x + 1.5}] [expr {$rdec_top + 2.4}]
+rect metal2 [expr {$rdec_x - 1.0}] [expr {$rdec_top - 0.1}] [expr {$rdec_x + 1.0}] [expr {$rdec_top + 1.9}]
+foreach via {via2 via3 via4 via5 via6} {
+    rect $via [expr {$rdec_x - 1.0}] [expr {$rdec_top - 0.1}] [expr {$rdec_x + 1.0}] [expr {$rdec_top + 1.9}]
+}
 
 # ports in the schematic's order
 port_label IN metal3 [expr {$middle - 1.5}] [expr {$in_bottom - 2.0}] [expr {$middle + 1.5}] [expr {$in_bottom - 1.0}]

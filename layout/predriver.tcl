@@ -1,6 +1,6 @@
 set cell predriver
 set fingers 2
-set base_length 9.5
+set base_length 8.24
 set cdec_size 20
 
 source [file join [file dirname [info script]] finger_row.tcl]

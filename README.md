@@ -54,9 +54,11 @@ The envelope model's figures come from the model testbench's own output at each 
 slow_hot, 10.02 % against the transistors' 10.06 %, is the model row with the least margin: the model's
 output stage draws about 0.65 mA more than in the amplifier, since a passive source feeds it a clean sine
 where the driver does not (runs/pae_model_1.txt to runs/pae_model_3.txt). The driver's own row (at least
-7 dB of power gain in place) misses at slow_hot with 6.75 dB and is recorded as out of reach after three
-attempts. The pre-driver's own row of the same kind misses at slow_hot with 5.45 dB on its extracted cell
-and is pending (runs/layout.txt). Over 20 mismatch samples the quiescent power is at most 24.7 mW.
+7 dB of power gain in place) is recorded as out of reach after three attempts, the best of which gave 6.75 dB
+at slow_hot. With the present networks it misses at tt, slow_hot and slow_cold (5.07 dB at slow_hot on its
+extracted cell, runs/layout.txt). The pre-driver's own row of the same kind misses at slow_hot with 4.15 dB
+on its extracted cell and is pending (runs/layout.txt). Over 20 mismatch samples the quiescent power is at
+most 24.7 mW.
 
 ## Sign-off
 
