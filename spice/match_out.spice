@@ -1,6 +1,6 @@
 * match_out: output collector to 50 ohm, shunt l, series c, shunt l
 * sizes from the load-pull choice and the matching steps, tuned in that order
-.subckt match_out A RFOUT VCC VSS lcollector=411p cseries=9.58u lshunt=132p
+.subckt match_out A RFOUT VCC VSS lcollector=411p cseries=9.2u lshunt=127p
 * collector feed, resonates the output capacitance
 XLCOLLECTOR A cold ind_q15 l={lcollector}
 * cold end, 2.2 pF, under 2 ohm over the band at 0.9 cap
