@@ -327,3 +327,78 @@ Cause: the operating point's first Newton run met a singular matrix in the bias 
 gmin stepping then completed; the log check took any singular matrix as an error.
 Fix: a singular matrix followed by a completed gmin or source stepping counts as solved; any other one
 still stops the testbench (tests/test_model.py).
+
+Stage returns that the drawn bars could not give
+------------------------------------------------
+Symptom: with each stage on its own emitter return, mu where S21 is at least 0 dB fell to 0.34 at 59 GHz at
+fast_cold with 10 pH on the pre-driver, and the driver's gain fell 11 dB with 12 pH (sp at fast_cold,
+extracted driver and output stage). The top metal 2 bars of the drawn cells, 11.2 um over the substrate,
+give 14 to 24 pH by the wide-microstrip estimate.
+Cause: the bars have no ground under them, so their height over ground is the whole metal stack.
+Fix: each bar lies over the top metal 1 ground sheet of the network before its stage (h = 2.8 um) and is tied
+to it at its middle, which gives 1.58, 2.37 and 3.34 pH (spice/vband_pa.spice); the stability rows hold from
+0 to twice these.
+
+Decoupler resonating with its own stage's return
+------------------------------------------------
+Symptom: mu where S21 is at least 0 dB fell to 1.04 near 110 GHz at fast_cold once the pre-driver's return
+passed about twice its estimate, and the driver's and output stage's decouplers did the same at 2 times.
+Cause: each stage's CDEC runs from VCC to the stage's own VSS, so it returns through the emitter return
+inductance and forms a series resonance near 100 GHz in the stage's ground.
+Fix: RDEC, an rsil of about 12 ohm, in series with CDEC in every stage; mu where S21 is at least 0 dB is
+then 1.48 at the estimate and 1.55 at twice it (scratch sp runs at fast_cold, extracted driver and output
+stage).
+
+Supply loop near 6 GHz after the retune
+---------------------------------------
+Symptom: kick_c3 read 0.17 at fast_cold (limit 0.01), with the output collector ringing at 6 GHz, while
+mu stayed above 1.5 (signoff sim kick --schematic at fast_cold).
+Cause: a larger series capacitor in match_12 (18.3 um in place of 7.71 um) passed more gain at 6 GHz round a
+loop that closes through the 0.5 nH package lead. With an ideal supply the ringing vanishes. The
+impedance at the output collector peaked at 273 ohm with a Q of 28.
+Fix: a damped decoupler at the VCC pad (140 x 140 um cap_cmim with an rsil of about 1.4 ohm), which brings
+the Q to 5.5 and kick_c3 to 0.0005 at fast_cold.
+
+Peak collector voltage after the output load moved
+--------------------------------------------------
+Symptom: vce_peak_band read 2.017 V at 65 GHz and vce_peak 1.992 V at 60 GHz at fast_cold
+(signoff sim drive --schematic at fast_cold), against 1.86 V before the retune.
+Cause: the output network had been tuned to 21.7 ohm at the collector, and the output stage with 12 ohm base
+resistors takes more drive, so its current-limited swing reached the knee.
+Fix: the output network set for about 20.4 ohm (9.2 um, 127 pH), between the load-pull choice of 19.4 ohm
+and the value that gave PAE margin at slow_hot.
+
+Pre-driver gain in place short at slow_hot
+------------------------------------------
+Symptom: the pre-driver's own row (at least 7 dB in place at 60 GHz) read 4.15 dB at slow_hot, extracted.
+Cause: the base resistors that hold S11 at fast_cold take most of the stage's gain, and the retuned match_12
+loads the collector more lightly.
+Fix: none within the specification. Halving the base resistance gives 6.39 dB and S11 of -4.2 dB at
+fast_cold, and 12 % more current gives 0.17 dB (runs/predriver_gain_1.txt to _3.txt); the row stands out
+of reach.
+
+Schematic pre-driver reading a worse S11
+----------------------------------------
+Symptom: with every cell on its schematic, S11 at fast_cold read -5.95 dB, against -8.99 dB on the drawn
+cells (signoff sim sp at fast_cold, with and without --schematic).
+Cause: the schematic pre-driver has no wiring capacitance at its input, which the networks are tuned around.
+Fix: none needed; the rows are judged on the drawn cells. Runs with --schematic are read for differences
+only.
+
+Stale layout pictures
+---------------------
+Symptom: the committed driver and output-stage pictures differed from their cells.
+Cause: they were drawn from the first drawing, with longer base resistors, and not redrawn after it changed.
+Fix: make layout-png redraws all three drawn cells from the present drawings.
+
+Model test on the old IREF charge
+---------------------------------
+Symptom: tests/test_model.py failed its law test once the model testbench charged IREF at 3.3 V.
+Cause: the test computed the expected DC power with IREF at 1.6 V.
+Fix: the test charges IREF at the 3.3 V rail, as the testbench does.
+
+Model corner file marked with uncommitted changes
+-------------------------------------------------
+Symptom: a model corner file's head named its revision "with uncommitted changes".
+Cause: tracked files were edited while the model testbench ran, and the revision is read at the end of the run.
+Fix: corner files are renewed with make model-params from a run of a clean tree.

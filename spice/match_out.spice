@@ -16,8 +16,9 @@ XCSERIES A RFOUT cap_cmim w={cseries} l={cseries}
 XLSHUNT RFOUT VSS ind_q15 l={lshunt}
 * damping of the output collector below the band, 8 ohm behind a 60 GHz trap
 * it also loads the second harmonic, where the tank is capacitive
+* the tank's 200 pH with 35 fF gives about 1.1 kohm in the band, half the output power that 100 pH took
 XCTRAP A trapblock cap_cmim w=26u l=26u
 XRTRAP trapblock trap VSS rppd w=24.7u l=0.5u m=1 b=0
-XLTRAP trap VSS ind_q15 l=100p
-XCTANK trap VSS cap_cmim w=6.8u l=6.8u
+XLTRAP trap VSS ind_q15 l=200p
+XCTANK trap VSS cap_cmim w=4.6u l=4.6u
 .ends match_out
