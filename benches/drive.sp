@@ -103,6 +103,7 @@ let omega = 2*pi*$&fdrive
 let window = 30/$&fdrive
 let level = ac1.env_first
 let step = 1
+let before = -1
 let reference = 0
 let compression = 0
 let compression_before = 0
@@ -113,6 +114,13 @@ stop when time > $&tnext
 tran $&tstep $&tlimit 0 $&tstep
 while step le $&steps
   let now = time[length(time)-1]
+
+  * a transient that stopped (timestep too small) resumes no further; end here and let the post fail
+  if now le before
+    echo drive: the transient stopped at $&now s
+    break
+  end
+  let before = now
   let isup = -i(vsupply)
   let cosine = v(rfout)*cos(omega*time)
   let sine = v(rfout)*sin(omega*time)

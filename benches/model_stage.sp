@@ -126,6 +126,7 @@ let omega = 2*pi*$&fdrive
 let window = 30/$&fdrive
 let level = $&first
 let step = 1
+let before = -1
 let reference = 0
 let compression = 0
 let compression_before = 0
@@ -137,6 +138,13 @@ stop when time > $&tnext
 tran $&tstep $&tlimit 0 $&tstep
 while step le $&steps
   let now = time[length(time)-1]
+
+  * a transient that stopped (timestep too small) resumes no further; end here and let the post fail
+  if now le before
+    echo section $&section: the transient stopped at $&now s
+    break
+  end
+  let before = now
   let isection = i(vsection) + i(vbase)
   let cosine = cos(omega*time)
   let sine = sin(omega*time)
