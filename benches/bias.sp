@@ -66,8 +66,8 @@ set num_threads=1
 save iref vcc_bias vb1 vb2 vb3 law_pre law_drv law_out
 + xbias.follower_supply xbias.ref_collector xbias.ref_e1 xbias.follower_emitter xbias.f1_emitter xbias.f2_emitter xbias.f3_emitter
 + vpre_supply#branch vdrv_supply#branch vout_supply#branch vbias_supply#branch
-+ @q.xbias.xqfr1.qnpn13g2[ic] @q.xbias.xqfr1.qnpn13g2[ib] @q.xbias.xqf1a.qnpn13g2[ic] @q.xbias.xqf1a.qnpn13g2[ib]
-+ @q.xbias.xqf2a.qnpn13g2[ic] @q.xbias.xqf2a.qnpn13g2[ib] @q.xbias.xqf3a.qnpn13g2[ic] @q.xbias.xqf3a.qnpn13g2[ib]
++ @q.xbias.xqfr1.qnpn13g2[ic] @q.xbias.xqfr1.qnpn13g2[ib] @q.xbias.xqf1_1.qnpn13g2[ic] @q.xbias.xqf1_1.qnpn13g2[ib]
++ @q.xbias.xqf2_1.qnpn13g2[ic] @q.xbias.xqf2_1.qnpn13g2[ib] @q.xbias.xqf3_1.qnpn13g2[ic] @q.xbias.xqf3_1.qnpn13g2[ib]
 op
 
 * stage current per finger against the law
@@ -83,9 +83,9 @@ let i_out_dev_pct = 100*(i_out_ma/i_out_law_ma-1)
 
 * followers, first instance of each, collectors on the filtered follower supply
 let beta_fr = @q.xbias.xqfr1.qnpn13g2[ic]/@q.xbias.xqfr1.qnpn13g2[ib]
-let beta_f1 = @q.xbias.xqf1a.qnpn13g2[ic]/@q.xbias.xqf1a.qnpn13g2[ib]
-let beta_f2 = @q.xbias.xqf2a.qnpn13g2[ic]/@q.xbias.xqf2a.qnpn13g2[ib]
-let beta_f3 = @q.xbias.xqf3a.qnpn13g2[ic]/@q.xbias.xqf3a.qnpn13g2[ib]
+let beta_f1 = @q.xbias.xqf1_1.qnpn13g2[ic]/@q.xbias.xqf1_1.qnpn13g2[ib]
+let beta_f2 = @q.xbias.xqf2_1.qnpn13g2[ic]/@q.xbias.xqf2_1.qnpn13g2[ib]
+let beta_f3 = @q.xbias.xqf3_1.qnpn13g2[ic]/@q.xbias.xqf3_1.qnpn13g2[ib]
 let vbc_f = v(iref)-v(xbias.follower_supply)
 let vbc_fr = vbc_f
 let vbc_f1 = vbc_f

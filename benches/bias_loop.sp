@@ -56,7 +56,7 @@ rc3 term_col3 0 50
 * voltage and current, so it must follow RBR and CBR in the cell.
 iinject_series xbias.follower_emitter xbias.ref_base dc 0 ac 1
 iinject_shunt 0 xbias.follower_emitter dc 0 ac 0
-xreplica replica 0 0 rppd w=0.5e-6 l=2.56e-05 m=1 b=0
+xreplica replica 0 0 rppd w=0.5e-6 l=2.741e-05 m=1 b=0
 xcreplica replica 0 cap_cmim w=20e-6 l=20e-6 m=1
 ireplica 0 replica dc 0 ac 1
 

@@ -102,8 +102,9 @@ and output collector) sits behind a 60 GHz trap, so it is resistive below the ba
 The bias cell holds one feedback loop, from the reference finger through the 2 VBE node and the reference
 follower back to the reference base. The reference follower drives only the reference base, and a cap_cmim on
 the 2 VBE node sets the loop's dominant pole. The stage followers and their decouplers hang outside the loop.
-Its phase margin is the row ``bias_loop``. The bias cell is fed by the reference current and holds no
-self-biased loop, so it has no start-up row.
+Its phase margin is the row ``bias_loop``. A 120 kohm bleed from the 2 VBE node to ground discharges that node
+when IREF is removed, and the bias rows count the 13 uA it takes from IREF. The bias cell is fed by the
+reference current and holds no self-biased loop, so it has no start-up row.
 
 Envelope model
 --------------

@@ -18,10 +18,11 @@ RFIN --[match_in]--[predriver 2f]--[match_12]--[driver 4f]--[match_23]--[output_
 A finger is one npn13G2 with Nx=2 and its own rsil emitter ballast, and every stage uses this finger as
 separate instances. The stage currents rise in proportion to absolute temperature, from 1.46 mA a finger in
 the pre-driver and driver and 1.2 mA in the output stage at 27 C, which narrows the gain spread between the
-corners. The reference, the reference follower and each stage follower are nine repeated instances, so that
-their mismatch draws average. The driver and the output stage are drawn in Magic (`layout/`) and every
-locked row is judged on their extracted netlists. IREF enters the bias cell's 2 VBE node, which sits at 1.5 to 1.76 V, so
-it must come from a source with at least 2.1 V of compliance (the SoC's 3.3 V I/O rail).
+corners. The reference and the reference follower are nine repeated instances and each stage follower two or
+four rows of nine, so that their mismatch draws average. The driver and the output stage are drawn in Magic
+(`layout/`) and every locked row is judged on their extracted netlists. IREF enters the bias cell's 2 VBE
+node, which sits at 1.4 to 1.7 V, so it must come from a source with at least 2.1 V of compliance (the SoC's
+3.3 V I/O rail).
 
 ## Results
 
