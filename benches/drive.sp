@@ -5,7 +5,9 @@ vband_pa drive sweep at fdrive, available power stepped from 10 dB below the out
 .include ../build/cells/cells.spice
 .include ../spice/vband_pa.spice
 * trapezoidal in place of the project's gear: gear's damping read the fast_cold gain 0.2 dB under S21 at 0.25 ps
-.option reltol=1e-4 method=trap
+* klu: with the bias cell's rows of parallel followers the default sparse solver spent ten times longer
+* factoring each transient point
+.option reltol=1e-4 method=trap klu
 .param vdd=1.2 iref=0.5m
 * the reference is charged at the 3.3 V rail it must come from, not at its node voltage
 .param vrail=3.3

@@ -6,7 +6,9 @@ vband_pa envelope model, drive sweep of one section at fdrive, staircase set ins
 .include ../spice/vband_pa.spice
 .include model_sections.spice
 * trapezoidal, as in the drive sweep
-.option reltol=1e-4 method=trap
+* klu: with the bias cell's rows of parallel followers the default sparse solver spent ten times longer
+* factoring each transient point
+.option reltol=1e-4 method=trap klu
 .param vdd=1.2 iref=0.5m section=3
 .param fdrive=60g start=0.5n ramp=0.1n hold=3n holdmax=20n steps=14 tstep=0.5p
 * first step's open-circuit amplitude, and the compression at which the sweep ends

@@ -4,7 +4,9 @@ vband_pa quiescent power, supply and reference ramped up from zero
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/cells/cells.spice
 .include ../spice/vband_pa.spice
-.option reltol=1e-4 method=gear
+* klu: with the bias cell's rows of parallel followers the default sparse solver spent ten times longer
+* factoring each transient point
+.option reltol=1e-4 method=gear klu
 .param vdd=1.2 iref=0.5m
 * the reference is charged at the 3.3 V rail it must come from, not at its node voltage
 .param vrail=3.3
