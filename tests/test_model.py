@@ -204,3 +204,16 @@ def test_singular_matrix_stands_unless_stepping_solved_it(tmp_path):
     log.write_text("doAnalyses: TRAN:  Timestep too small\nWarning: singular matrix:  check nodes a and b\n")
     with pytest.raises(ModelError):
         model.check_log(log)
+
+    # as KLU prints it: warnings inside the stepping, which completes
+    log.write_text("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n\n"
+                   "Warning: singular matrix:  check node b\n\nNote: Dynamic gmin stepping completed\n")
+    model.check_log(log)
+    log.write_text("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n\n"
+                   "Warning: singular matrix:  check node b\n\nWarning: Dynamic gmin stepping failed\n")
+    with pytest.raises(ModelError):
+        model.check_log(log)
+    log.write_text("Warning: singular matrix:  check node a\nInitial Transient Solution\n"
+                   "Note: Dynamic gmin stepping completed\n")
+    with pytest.raises(ModelError):
+        model.check_log(log)

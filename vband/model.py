@@ -124,16 +124,19 @@ def check_log(path):
 
 
 def recovered(lines, number):
-    # a singular matrix at an operating point's first Newton run, after which ngspice's gmin or source
-    # stepping completes, has been solved round; any other one stands
+    # a singular matrix met while an operating point is found, before or inside ngspice's gmin or source
+    # stepping, is solved round once that stepping completes; any other one stands. KLU prints its
+    # warnings from inside the stepping.
     if not re.search(r"singular matrix", lines[number], re.IGNORECASE):
         return False
-    following = [line.strip() for line in lines[number + 1:number + 6] if line.strip()]
-    if len(following) < 2:
-        return False
-    started = re.fullmatch(r"Note: Starting (dynamic gmin|source) stepping", following[0])
-    completed = re.fullmatch(r"Note: (Dynamic gmin|Source) stepping completed", following[1])
-    return started is not None and completed is not None
+    for line in lines[number + 1:]:
+        line = line.strip()
+        if not line or re.match(r"Warning: singular matrix", line) or line.startswith("OSDI(debug)"):
+            continue
+        if re.fullmatch(r"Note: Starting (dynamic gmin|source) stepping", line):
+            continue
+        return re.fullmatch(r"Note: (Dynamic gmin|Source) stepping completed", line) is not None
+    return False
 
 
 RUNNING = set()
