@@ -213,6 +213,12 @@ def test_singular_matrix_stands_unless_stepping_solved_it(tmp_path):
                    "Warning: singular matrix:  check node b\n\nWarning: Dynamic gmin stepping failed\n")
     with pytest.raises(ModelError):
         model.check_log(log)
+    log.write_text("Warning: singular matrix:  check node a\n\nNote: Starting dynamic gmin stepping\n"
+                   "The temperature limiting function received NaN.\n"
+                   "Please check your power dissipation and improve your heat sink Rth!\n"
+                   "    This message will be shown only once.\n\nWarning: singular matrix:  check node b\n"
+                   "Note: Dynamic gmin stepping completed\n")
+    model.check_log(log)
     log.write_text("Warning: singular matrix:  check node a\nInitial Transient Solution\n"
                    "Note: Dynamic gmin stepping completed\n")
     with pytest.raises(ModelError):

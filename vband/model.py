@@ -123,6 +123,11 @@ def check_log(path):
                 raise ModelError(f"{path}: {line.strip()}")
 
 
+# self-heating's notice on a trial point of the stepping, printed once a run
+STEPPING_NOTES = (r"The temperature limiting function received NaN|Please check your power dissipation|"
+                  r"This message will be shown only once")
+
+
 def recovered(lines, number):
     # a singular matrix met while an operating point is found, before or inside ngspice's gmin or source
     # stepping, is solved round once that stepping completes; any other one stands. KLU prints its
@@ -132,6 +137,8 @@ def recovered(lines, number):
     for line in lines[number + 1:]:
         line = line.strip()
         if not line or re.match(r"Warning: singular matrix", line) or line.startswith("OSDI(debug)"):
+            continue
+        if re.match(STEPPING_NOTES, line):
             continue
         if re.fullmatch(r"Note: Starting (dynamic gmin|source) stepping", line):
             continue
