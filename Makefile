@@ -103,7 +103,7 @@ $(CORNER_OUT)/%.txt:
 	fi; \
 	mv $@.part $@
 
-corners: netlists layout
+corners: netlists layout pydeps
 	rm -rf $(CORNER_OUT)
 	$(MAKE) -k -j $(JOBS) $(filter %/drive.txt %/model.txt,$(CORNER_RUNS) $(CROSSING_RUNS)) \
 		$(filter-out %/drive.txt %/model.txt,$(CORNER_RUNS) $(CROSSING_RUNS))

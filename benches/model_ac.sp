@@ -33,6 +33,7 @@ RLEADH leadh vcch 0.5
 IREFH 0 irefh {iref}
 RIREFH irefh 0 1meg
 XBIASH irefh vcch vb1h vb2h vb3h 0 bias_mirror
+XDECOUPLEH vcch 0 supply_decoupler
 VSRCH srch 0 dc 0 ac 1
 RSRCH srch rfinh 50
 XS1H rfinh b2h vcch vb1h vb2h 0 model_section1
@@ -49,6 +50,7 @@ RLEADA leada vcca 0.5
 IREFA 0 irefa {iref}
 RIREFA irefa 0 1meg
 XBIASA irefa vcca vb1a vb2a vb3a 0 bias_mirror
+XDECOUPLEA vcca 0 supply_decoupler
 RSRCA rfina 0 50
 XS1A rfina b2a vcca vb1a vb2a 0 model_section1
 ITESTA 0 b2a dc 0 ac 1
@@ -60,6 +62,7 @@ RLEADB leadb vccb 0.5
 IREFB 0 irefb {iref}
 RIREFB irefb 0 1meg
 XBIASB irefb vccb vb1b vb2b vb3b 0 bias_mirror
+XDECOUPLEB vccb 0 supply_decoupler
 RSRCB rfinb 0 50
 XS1B rfinb b2b vccb vb1b vb2b 0 model_section1
 XS2B b2b b3b vccb vb3b 0 model_section2

@@ -22,6 +22,7 @@ vband_pa envelope model, driver input impedance in section 1's sweep at fdrive, 
 
 * section 1's sweep as benches/model_stage.sp wires it, at small signal
 XBIAS iref vcc vb1 vb2 vb3 0 bias_mirror
+XDECOUPLE vcc 0 supply_decoupler
 VSUPPLY supply 0 {vdd}
 LLEAD supply lead 0.5n
 RLEAD lead vcc 0.5

@@ -38,6 +38,7 @@ vband_pa envelope model, drive sweep of one section at fdrive, staircase set ins
 .csparam tlimit={start+steps*(ramp+holdmax)}
 
 XBIAS iref vcc vb1 vb2 vb3 0 bias_mirror
+XDECOUPLE vcc 0 supply_decoupler
 
 * supply through the package lead; the swept section's own feed is sensed
 VSUPPLY supply 0 {vdd}

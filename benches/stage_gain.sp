@@ -9,6 +9,7 @@ vband_pa pre-driver, driver and output stage, power gain of each stage and loss 
 
 * the signal path of vband_pa, with a sense source at each stage port
 XBIAS iref vcc vb1 vb2 vb3 0 bias_mirror
+XDECOUPLE vcc 0 supply_decoupler
 LRFIN rfin rfin_die 20p
 VINSENSE rfin_die rfin_net 0
 XMIN rfin_net b1 vb1 0 match_in

@@ -14,10 +14,13 @@ currents rise in proportion to absolute temperature, which holds a finger's tran
 gain spread between the corners. The reference, the reference follower and each stage follower are built
 from repeated identical instances, so their mismatch draws average.
 
-The pre-driver, the driver and the output stage with their own resistors and decoupling capacitors are the
-drawn stages. The matching networks, the inductors and the bias cell are placed outside them. The emitter
-return and each port lead carry a hand-estimated series inductance in the top-level netlist, because the
-extraction holds capacitance only.
+The pre-driver, the driver and the output stage with their own resistors and damped decoupling capacitors are
+the drawn stages. The matching networks, the inductors, the supply decoupler and the bias cell are placed
+outside them. Each stage's emitter return and each port lead carry an estimated series inductance in the
+top-level netlist, because the extraction holds capacitance only.
+
+The networks place the passband in the band. At typical, S21 varies by less than 2 dB from 55 to 65 GHz, and
+at every corner the greatest S21 below 55 GHz stays under the greatest S21 in the band.
 
 Ports
 -----
@@ -68,8 +71,8 @@ voltage in the testbench figures below). The reference must therefore come from 
 SoC's 3.3 V I/O rail and holds 2.1 V of compliance. A current source fed from VCC cannot reach that node.
 
 The testbenches drive RFIN from a 50 ohm source, load RFOUT with 50 ohm, and feed VCC through an estimate of
-the package lead. The quiescent power counts VCC and the power drawn from the IREF source at its node
-voltage.
+the package lead. The quiescent power and PAE count VCC and the reference current charged at the 3.3 V rail
+it comes from (1.65 mW), not at its node voltage.
 
 Results
 -------
@@ -88,10 +91,19 @@ Stability
 ---------
 
 The amplifier is unconditionally stable when Rollett mu is at least 1 from 0.1 to 120 GHz at every corner.
-The least mu of each corner and crossing is in the specification rows and the crossings table, and its
-frequency is in the testbench figures. The least value sits at the low end of the sweep, where the
-amplifier has no gain and mu is set by the networks alone. The active minimum lies below the band at
-fast_cold, where the gain is highest, and the mu plot shows its margin.
+The least value over that sweep sits at its low end, where the amplifier has no gain and mu is only 1/|S22|
+of the passive output network, so it says nothing of the active margin. The margin is therefore judged
+where S21 is at least 0 dB (row ``mu_active``, at least 1.1 at every corner), in each of 20 mismatch samples
+at fast_cold, where the gain is highest (``mu_active_mismatch``, at least 1), and with every emitter return
+at zero and at twice its estimate (``mu_return`` and ``mu_active_return``, the sp testbench's ``kreturn``).
+
+Each stage returns its emitter current to the ground of the network before it. Its top metal 2 bar, 5 um
+wide, lies 2.8 um over that network's top metal 1 ground sheet and is tied down at its middle, where the
+cell's VSS port sits. As a wide microstrip (mu0 h / w per unit length, over the length that carries the whole
+current) this gives 1.58 pH for the pre-driver, 2.37 pH for the driver and 3.34 pH for the output stage. Each
+stage's decoupler returns through the same inductance, so it carries a series rsil of about 12 ohm, which
+damps a resonance near 100 GHz. A damped decoupler at the VCC pad (about 29 pF with 1.4 ohm) damps a loop near
+6 GHz that closes through the package lead and that the port S-parameters do not show.
 
 Port S-parameters can read as stable while a loop inside the amplifier rings, so the kick testbench injects
 a short current pulse into the driver base and measures how far the ringing at the driver and output

@@ -1,5 +1,7 @@
 # resistor sizes fixed by the schematic
-set ballast_width 2.0
+if {![info exists ballast_width]} {
+    set ballast_width 2.0
+}
 set ballast_length 0.5
 set base_width 1.0
 set rdec_width 1.0

@@ -4,6 +4,7 @@
 .include match_12.spice
 .include match_23.spice
 .include match_out.spice
+.include supply_decoupler.spice
 
 * emitter returns, one a stage, to the ground of the network before it
 * each stage's top metal 2 bar (5 um wide) lies h = 2.8 um over the top metal 1 ground sheet of that
@@ -15,12 +16,7 @@
 
 .subckt vband_pa RFIN RFOUT VCC IREF VSS kreturn=1
 XBIAS IREF VCC VB1 VB2 VB3 VSS bias_mirror
-
-* supply decoupling at the VCC pad, damped
-* the package lead closes a loop through the three stages near 6 GHz, which rang with a Q near 28 at
-* fast_cold once match_12 passed more low-frequency gain; about 29 pF with 1.4 ohm brings it under 6
-XCSUPPLY VCC supply_damp cap_cmim w=140u l=140u
-XRSUPPLY supply_damp VSS VSS rsil w=10u l=1u m=1 b=0
+XDECOUPLE VCC VSS supply_decoupler
 
 * signal path
 XMIN rfin_die b1 VB1 VSS match_in

@@ -219,6 +219,14 @@ def test_singular_matrix_stands_unless_stepping_solved_it(tmp_path):
                    "    This message will be shown only once.\n\nWarning: singular matrix:  check node b\n"
                    "Note: Dynamic gmin stepping completed\n")
     model.check_log(log)
+    log.write_text("Warning: singular matrix:  check node a\n\nWarning: Dynamic gmin stepping failed\n"
+                   "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    model.check_log(log)
+    log.write_text("Warning: singular matrix:  check node a\n\nWarning: Dynamic gmin stepping failed\n"
+                   "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                   "Note: Starting source stepping\nWarning: source stepping failed\n")
+    with pytest.raises(ModelError):
+        model.check_log(log)
     log.write_text("Warning: singular matrix:  check node a\nInitial Transient Solution\n"
                    "Note: Dynamic gmin stepping completed\n")
     with pytest.raises(ModelError):

@@ -130,8 +130,8 @@ STEPPING_NOTES = (r"The temperature limiting function received NaN|Please check 
 
 def recovered(lines, number):
     # a singular matrix met while an operating point is found, before or inside ngspice's gmin or source
-    # stepping, is solved round once that stepping completes; any other one stands. KLU prints its
-    # warnings from inside the stepping.
+    # stepping, is solved round once one of those steppings completes; any other one stands. KLU prints its
+    # warnings from inside the stepping, and a failed dynamic gmin stepping hands over to true gmin stepping
     if not re.search(r"singular matrix", lines[number], re.IGNORECASE):
         return False
     for line in lines[number + 1:]:
@@ -140,9 +140,11 @@ def recovered(lines, number):
             continue
         if re.match(STEPPING_NOTES, line):
             continue
-        if re.fullmatch(r"Note: Starting (dynamic gmin|source) stepping", line):
+        if re.fullmatch(r"Note: Starting (dynamic gmin|true gmin|source) stepping", line):
             continue
-        return re.fullmatch(r"Note: (Dynamic gmin|Source) stepping completed", line) is not None
+        if re.fullmatch(r"Warning: (Dynamic gmin|True gmin|Source) stepping failed", line):
+            continue
+        return re.fullmatch(r"Note: (Dynamic gmin|True gmin|Source) stepping completed", line) is not None
     return False
 
 

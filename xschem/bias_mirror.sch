@@ -252,6 +252,26 @@ C {lab_pin.sym} 8020 570 0 0 {name=lqf1_18c lab=follower_supply}
 C {lab_pin.sym} 7980 600 0 0 {name=lqf1_18b lab=IREF}
 C {lab_pin.sym} 8020 630 0 0 {name=lqf1_18e lab=f1_emitter}
 C {lab_pin.sym} 8020 600 0 0 {name=lqf1_18s lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6400 1000 0 0 {name=QF1_19 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 6420 970 0 0 {name=lqf1_19c lab=follower_supply}
+C {lab_pin.sym} 6380 1000 0 0 {name=lqf1_19b lab=IREF}
+C {lab_pin.sym} 6420 1030 0 0 {name=lqf1_19e lab=f1_emitter}
+C {lab_pin.sym} 6420 1000 0 0 {name=lqf1_19s lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6600 1000 0 0 {name=QF1_20 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 6620 970 0 0 {name=lqf1_20c lab=follower_supply}
+C {lab_pin.sym} 6580 1000 0 0 {name=lqf1_20b lab=IREF}
+C {lab_pin.sym} 6620 1030 0 0 {name=lqf1_20e lab=f1_emitter}
+C {lab_pin.sym} 6620 1000 0 0 {name=lqf1_20s lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6800 1000 0 0 {name=QF1_21 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 6820 970 0 0 {name=lqf1_21c lab=follower_supply}
+C {lab_pin.sym} 6780 1000 0 0 {name=lqf1_21b lab=IREF}
+C {lab_pin.sym} 6820 1030 0 0 {name=lqf1_21e lab=f1_emitter}
+C {lab_pin.sym} 6820 1000 0 0 {name=lqf1_21s lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 7000 1000 0 0 {name=QF1_22 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 7020 970 0 0 {name=lqf1_22c lab=follower_supply}
+C {lab_pin.sym} 6980 1000 0 0 {name=lqf1_22b lab=IREF}
+C {lab_pin.sym} 7020 1030 0 0 {name=lqf1_22e lab=f1_emitter}
+C {lab_pin.sym} 7020 1000 0 0 {name=lqf1_22s lab=VSS}
 C {sg13g2_pr/rppd.sym} 6400 200 0 0 {name=RS1 w=4e-06 l=4.79e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6400 170 0 0 {name=lrs1p lab=f1_emitter}
 C {lab_pin.sym} 6400 230 0 0 {name=lrs1m lab=VB1}
@@ -261,7 +281,7 @@ C {lab_pin.sym} 6700 230 0 0 {name=lrp1m lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 7000 200 0 0 {name=CB1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 7000 170 0 0 {name=lcb1p lab=VB1}
 C {lab_pin.sym} 7000 230 0 0 {name=lcb1m lab=VSS}
-T {QF1_1 to QF1_18: two rows of nine Nx=10 followers at 4.9 uA each, at 1/75 of the reference followers' density, which sets the pre-driver current at 1.46 mA a finger. Nx=10 is the card's largest, so the count of instances carries the density. Trim with RP1 (2 % longer, 1.7 % more current)} 6400 -90 0 0 0.2 0.2 {}
+T {QF1_1 to QF1_22: two rows of nine and one of four Nx=10 followers at 4.0 uA each, which sets the pre-driver current at 1.46 mA a finger. The four beyond eighteen make up for the pre-driver's larger ballast. Nx=10 is the card's largest, so the count of instances carries the density. Trim with RP1 (2 % longer, 1.7 % more current)} 6400 -90 0 0 0.2 0.2 {}
 T {RS1 (w 4 um) over RP1 (w 2 um): 328 ohm over 10.3 k, a 3.1 % tap of the follower output. It takes a fixed share of a VBE off VB1, which turns the follower offset into the law that rises with absolute temperature. It sets the slope of the law: RS1 10 % longer gives 4.4 % less current at 27 C. Wide resistors hold the tap ratio under mismatch. RP1 keeps its 85 uA, because the follower must stay stiff against the base current that the drive rectifies} 6400 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 9000 0 0 0 {name=QF2_1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 9020 -30 0 0 {name=lqf2_1c lab=follower_supply}

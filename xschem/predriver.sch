@@ -13,7 +13,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=lq1c lab=OUT}
 C {lab_pin.sym} 380 0 0 0 {name=lq1b lab=b1}
 C {lab_pin.sym} 420 30 0 0 {name=lq1e lab=e1}
 C {lab_pin.sym} 420 0 0 0 {name=lq1s lab=VSS}
-C {sg13g2_pr/rsil.sym} 500 100 0 0 {name=RE1 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 500 100 0 0 {name=RE1 w=1.33e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 70 0 0 {name=lre1p lab=e1}
 C {lab_pin.sym} 500 130 0 0 {name=lre1m lab=VSS}
 C {sg13g2_pr/rsil.sym} 300 100 0 0 {name=RB1 w=1e-6 l=8.24e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=lq2c lab=OUT}
 C {lab_pin.sym} 780 0 0 0 {name=lq2b lab=b2}
 C {lab_pin.sym} 820 30 0 0 {name=lq2e lab=e2}
 C {lab_pin.sym} 820 0 0 0 {name=lq2s lab=VSS}
-C {sg13g2_pr/rsil.sym} 900 100 0 0 {name=RE2 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 900 100 0 0 {name=RE2 w=1.33e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 70 0 0 {name=lre2p lab=e2}
 C {lab_pin.sym} 900 130 0 0 {name=lre2m lab=VSS}
 C {sg13g2_pr/rsil.sym} 700 100 0 0 {name=RB2 w=1e-6 l=8.24e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
@@ -39,6 +39,6 @@ C {lab_pin.sym} -100 420 0 0 {name=lrd1 lab=dec}
 C {lab_pin.sym} -100 480 0 0 {name=lrd2 lab=VSS}
 T {RDEC: rsil 1 x 1.2 um, about 12 ohm under CDEC. CDEC returns through the stage's own emitter return, and undamped the pair resonates near 100 GHz, where it took mu under 1.1 at fast_cold} -140 520 0 0 0.2 0.2 {}
 T {Q1, Q2: two Nx=2 fingers at 1.2 mA each, the same finger as every stage; two fingers so that no stage current hangs on one area draw} 360 -90 0 0 0.2 0.2 {}
-T {RE1, RE2: rsil 2 x 0.5 um, about 6 ohm of ballast a finger} 460 160 0 0 0.2 0.2 {}
+T {RE1, RE2: rsil 1.33 x 0.5 um, half as much again as the other stages' ballast. With two fingers the pre-driver's current hangs most on their own area draws, and 6 ohm gave 6.0 % of sigma over 100 samples at tt against 5.1 % with this} 460 160 0 0 0.2 0.2 {}
 T {RB1, RB2: rsil 1 x 8.24 um, about 65 ohm a finger. Less raises the gain but takes S11 over -9 dB at fast_cold, where the pre-driver's input falls furthest} 260 160 0 0 0.2 0.2 {}
 T {CDEC: 20 x 20 um, about 0.6 pF of local VCC decoupling} -140 360 0 0 0.2 0.2 {}

@@ -85,6 +85,7 @@ power row (4.58 dBm at slow_hot against 5 dBm), and the shorted output ballast b
 | Command | What it does |
 |---|---|
 | `make typ` | builds the netlists from xschem and runs the sp and drive testbenches at tt in ngspice on the schematic, printing S21 over the band and the drive sweep's figures |
+| `make pydeps` | installs the Python packages of `pyproject.toml` that are missing |
 | `make test` | the test command: pytest on the Python product code, then `signoff run` on each configuration in `signoff/` |
 | `make loadpull FINGERS=6` | load-pull of the output stage at 60 GHz over a Smith-chart grid at tt, slow_hot and fast_cold |
 | `make layout` | draws the pre-driver, driver and output stage with Magic into `build/layout/`; `make layout-png` redraws `doc/*_layout.png` |
@@ -96,9 +97,12 @@ power row (4.58 dBm at slow_hot against 5 dBm), and the shorted output ballast b
 | `make datasheet` | the datasheet's tables and plots from the runs that CI and `make corners` leave in `build/` |
 | `make long-hold` | the drive sweep at tt with the deck's hold and with five times it, and their difference in Pout and peak PAE, into `runs/long_hold.txt` |
 
-CI runs `.ci/run`, which installs the Python packages (numpy, scipy, scikit-rf, pytest, matplotlib), checks
-for ngspice, OpenVAF, xschem, Magic, signoff and the klayout Python module, builds from source and runs
-`make test`. `make datasheet` runs after `.ci/run` and `make corners` in the same tree.
+The Python packages (numpy, scipy, scikit-rf and matplotlib, and pytest for the tests) are declared in
+`pyproject.toml`. Every make target that runs Python first installs those that are missing (`make pydeps`),
+so `make typ` and `make test` set a fresh machine up by themselves once the tools and the PDK are present.
+CI runs `.ci/run`, which installs the same packages through `make pydeps`, checks for ngspice, OpenVAF, xschem,
+Magic, signoff and the klayout Python module, builds from source and runs `make test`. `make datasheet` runs
+after `.ci/run` and `make corners` in the same tree.
 
 The tools used are ngspice, OpenVAF, xschem, Magic, KLayout's Python module, signoff and Python 3 with the packages
 above. The PDK is found under `$PDK_ROOT/ihp-sg13g2`.
