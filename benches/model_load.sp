@@ -6,7 +6,7 @@ vband_pa envelope model, driver input impedance in section 1's sweep at fdrive, 
 .include ../spice/vband_pa.spice
 .include model_sections.spice
 .option reltol=1e-4
-.param vdd=1.2 iref=0.5m fdrive=60g lchoke=5n rchoke=200
+.param vdd=1.2 iref=0.5m fdrive=60g lchoke=5n rchoke=200 ldamp=2n
 .param ridle=70 lidle=1p cidle=0.08p
 * three terminations after match_23, as series r, l, c
 .param rterm1=15 lterm1=1p cterm1=0.13p
@@ -40,7 +40,8 @@ RIDLE idle_r 0 {ridle}
 LIDLE idle_r idle_l {lidle}
 CIDLE idle_l idle {cidle}
 LIDLECHOKE vb3 idle {lchoke}
-RIDLECHOKE vb3 idle {rchoke}
+RIDLECHOKE vb3 idle_damp {rchoke}
+LIDLEDAMP idle_damp idle {ldamp}
 XS3 idle rfout vcc 0 model_section3
 RLOAD rfout 0 50
 

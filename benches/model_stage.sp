@@ -18,8 +18,10 @@ vband_pa envelope model, drive sweep of one section at fdrive, staircase set ins
 * previous section's output impedance at fdrive
 .param rsource=100 cblock=1p cshunt=50f
 * section 1 only: the idle output stage's bias comes through a choke, with a parallel resistor, since alone
-* it resonates with the stage input near 4 GHz and the output stage oscillates there at fast_cold
-.param lchoke=5n rchoke=200
+* it resonates with the stage input near 4 GHz and the output stage oscillates there at fast_cold; 2 nH in
+* series with the resistor keeps its conductance at fdrive under the little that the driver's output
+* impedance has at fast_cold (about 1 mS), which the branch beside it must present
+.param lchoke=5n rchoke=200 ldamp=2n
 * the termination that closes the cut after the swept section, or before it for an idle stage, as series r, l, c
 .param rterm=15 lterm=1p cterm=0.13p
 * section 1 only: the idle output stage's source network
@@ -81,7 +83,8 @@ RIDLE idle_r 0 {ridle}
 LIDLE idle_r idle_l {lidle}
 CIDLE idle_l idle {cidle}
 LIDLECHOKE vb3 idle {lchoke}
-RIDLECHOKE vb3 idle {rchoke}
+RIDLECHOKE vb3 idle_damp {rchoke}
+LIDLEDAMP idle_damp idle {ldamp}
 XS3 idle rfout vcc 0 model_section3
 RLOAD rfout 0 50
 .elseif (section == 2)

@@ -402,3 +402,75 @@ Model corner file marked with uncommitted changes
 Symptom: a model corner file's head named its revision "with uncommitted changes".
 Cause: tracked files were edited while the model testbench ran, and the revision is read at the end of the run.
 Fix: corner files are renewed with make model-params from a run of a clean tree.
+
+Transients ten times slower with the new bias cell
+--------------------------------------------------
+Symptom: once the stage followers grew to 94 instances, the drive, model stage, kick and quiescent
+testbenches took about ten times as long a time point.
+Cause: the bias cell then held far more devices than the three stages, and ngspice's default sparse solver
+reordered and factored the larger matrix at every time point.
+Fix: ``klu`` in the ``.option`` line of every transient testbench. The drive sweep at tt takes about 460 CPU
+seconds at 60 GHz (signoff sim drive --corner tt), still over the architecture's 4 minutes.
+
+A stopped transient resumed for ever
+------------------------------------
+Symptom: a drive sweep that met "timestep too small" ran on until signoff's time-out.
+Cause: the control loop resumed the transient after each hold, and a stopped transient returned at once with
+its time unchanged, so the loop never ended.
+Fix: the drive and model stage loops compare the time reached with the time before the resume and end the
+run when it has not moved; the post then fails on the missing steps.
+
+Model sections without the supply decoupler
+-------------------------------------------
+Symptom: the model testbench stopped on its check that the sections give the amplifier's S21, once the
+supply decoupler was added to vband_pa.
+Cause: the testbenches that repeat the top level from its sections had no decoupler at VCC.
+Fix: the decoupler is a cell of its own (supply_decoupler), instanced in vband_pa and in every testbench
+that repeats the top level.
+
+Bias followers too weak for the drive
+-------------------------------------
+Symptom: a bias cell with the stage followers at a third of their current met every bias row but gave PAE of
+9.66 % and Psat of 6.43 dBm at slow_hot (runs/bias_efficiency.txt, attempt 1).
+Cause: the larger taps and weaker followers let VB3 sag by 51 mV under the rectified base current at
+saturation.
+Fix: the stage followers and their pull-downs stay as they were, and only the reference followers are cut
+(0.33 mA).
+
+Divider taps crossing at the slow_hbt_fast_rc crossing
+------------------------------------------------------
+Symptom: with the taps moved to the follower bases, the pre-driver and driver currents fell by 9.7 and 10.7 %
+at the slow_hbt_fast_rc crossing (runs/bias_efficiency.txt, attempt 2).
+Cause: the followers' base current is then a larger share of their current, while RBR and the dividers follow
+the resistor corner.
+Fix: the taps stay at the follower emitters.
+
+Idle choke too conductive for the driver's output at fast_cold
+--------------------------------------------------------------
+Symptom: the model testbench stopped at fast_cold with "-10.34-49.77j ohm has no positive real part" in CI.
+Cause: section 1's sweep presents the driver's output impedance to the idle output stage by a series branch in
+parallel with the 5 nH choke and its 200 ohm damping resistor. At fast_cold the driver's output conductance at
+60 GHz is only about 1 mS, less than the 200 ohm resistor's 5 mS, so the branch would need a negative
+resistance.
+Fix: 2 nH in series with the damping resistor, which cuts its conductance at 60 GHz and keeps it at 4 GHz,
+where the choke resonates with the stage input.
+
+Driver collector active at fast_cold
+------------------------------------
+Symptom: with the choke mended, the model testbench stopped at fast_cold with "match_23 presents
+2.837-53.24j ohm only from -1.636-30.69j ohm".
+Cause: at fast_cold the driver's collector has a negative output resistance at 60 GHz with 50 ohm at the
+amplifier input. The amplifier is stable with the output stage on it (mu where S21 is at least 0 dB 1.23),
+but no passive source behind match_23 presents the driver's output impedance to section 3.
+Fix: the source behind match_12 and match_23 keeps at least 1 ohm of resistance with its reactance. At
+fast_cold section 3 is then driven from 10.0-51.3j ohm in place of 2.8-53.2j ohm, and the testbench says so
+in its log.
+
+Trap losses at the output stage's base
+--------------------------------------
+Symptom: the model's peak PAE at slow_hot was 10.48 % against the 10.5 % of its own row (CI run of 0c6a2ef).
+Cause: the 60 GHz trap of match_23 (100 pH with Q = 15, about 550 ohm, in series with 46 ohm) took 6.3 % of
+the power that reaches the output stage's base, so the driver compressed earlier.
+Fix: 150 pH with a 5.4 um cap_cmim (about 880 ohm), which takes 3.9 % and gives 10.79 % on the model at
+slow_hot. A 400 pH output trap gave 0.1 point more and brought mu where S21 is at least 0 dB to 1.15 to 1.20 at
+fast_cold, so it is not built.

@@ -20,8 +20,9 @@ XCCOLDB VB3 VSS cap_cmim w=38u l=38u
 XRDAMPB VB3 dampb VSS rppd w=20u l=0.5u m=1 b=0
 XCDAMPB dampb VSS cap_cmim w=40u l=40u
 * damping of the output stage base below the band, 46 ohm behind a 60 GHz trap
+* 150 pH (tank about 880 ohm) takes 3.9 % of the power at the base at 60 GHz and slow_hot, 100 pH took 6.3 %
 XCTRAP B trapblock cap_cmim w=26u l=26u
 XRTRAP trapblock trap VSS rppd w=4.3u l=0.5u m=1 b=0
-XLTRAP trap VSS ind_q15 l=100p
-XCTANK trap VSS cap_cmim w=6.8u l=6.8u
+XLTRAP trap VSS ind_q15 l=150p
+XCTANK trap VSS cap_cmim w=5.4u l=5.4u
 .ends match_23

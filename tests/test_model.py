@@ -79,8 +79,16 @@ def test_series_branch_presents_its_impedance(impedance):
 def test_source_with_choke_presents_the_output_impedance():
     target = 61 - 35j
     branch = model.source_branch(target, F0)
-    choke = 1 / (1 / (1j * 2 * math.pi * F0 * model.CHOKE_H) + 1 / model.CHOKE_OHM)
+    omega = 2 * math.pi * F0
+    # the choke, in parallel with its damping resistor and that resistor's series inductor
+    choke = 1 / (1 / (1j * omega * model.CHOKE_H) + 1 / (model.CHOKE_OHM + 1j * omega * model.CHOKE_DAMP_H))
     assert 1 / (1 / branch + 1 / choke) == pytest.approx(target)
+
+
+def test_network_map_inverts_its_termination():
+    coefficients = model.mobius([50, 100, 50 + 50j], [20 - 30j, 25 - 28j, 18 - 20j])
+    termination = model.termination_for(4 - 40j, coefficients)
+    assert model.mobius_map(termination, coefficients) == pytest.approx(4 - 40j)
 
 
 def test_collector_network_presents_its_impedance():

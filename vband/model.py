@@ -29,6 +29,7 @@ SECTIONS = (1, 2, 3)
 # every series branch has a dc block
 CHOKE_H = 5e-9
 CHOKE_OHM = 200.0
+CHOKE_DAMP_H = 2e-9
 BLOCK_F = 1e-12
 
 # every section is swept until the stages it drives are compressed past the whole amplifier's
@@ -217,7 +218,8 @@ def collector(impedance, frequency):
 
 
 def choke(frequency):
-    return 1 / (1 / (1j * 2 * math.pi * frequency * CHOKE_H) + 1 / CHOKE_OHM)
+    omega = 2 * math.pi * frequency
+    return 1 / (1 / (1j * omega * CHOKE_H) + 1 / (CHOKE_OHM + 1j * omega * CHOKE_DAMP_H))
 
 
 def source_branch(presented, frequency):
@@ -256,6 +258,11 @@ def mobius(terminations, impedances):
 def termination_for(target, coefficients):
     a, b, c = coefficients
     return (b - target) / (c * target - a)
+
+
+def mobius_map(termination, coefficients):
+    a, b, c = coefficients
+    return (a * termination + b) / (c * termination + 1)
 
 
 # small-signal point
@@ -432,15 +439,15 @@ def stage_params(section, point, load, source, corner):
     # network that makes it present the previous section's output impedance
     frequency = point.frequency
     params = {"vdd": corner.vdd, "section": section, "fdrive": frequency, "lchoke": CHOKE_H,
-              "rchoke": CHOKE_OHM, "compression_end": COMPRESSION_DB + SPARE_DB}
+              "rchoke": CHOKE_OHM, "ldamp": CHOKE_DAMP_H, "compression_end": COMPRESSION_DB + SPARE_DB}
     if section == 1:
         termination = load
         params["first"] = math.sqrt(8 * R0 * 1e-3 * 10 ** (point.first_dbm / 10))
         params.update(zip(("ridle", "lidle", "cidle"), series(source_branch(point.zout2, frequency), frequency)))
     else:
         termination = point.zin2 if section == 2 else point.zin3
-        presented, zin = (point.zout1, point.zin2) if section == 2 else (point.zout2, point.zin3)
-        impedance, z11, z21 = source
+        zin = point.zin2 if section == 2 else point.zin3
+        impedance, z11, z21, presented = source
         gain = sum(point.gains_db[:section - 1])
         pin = 1e-3 * 10 ** ((point.first_dbm + gain) / 10)
         params["first"] = open_circuit(pin, zin, presented, impedance, z11, z21, frequency)
@@ -448,6 +455,9 @@ def stage_params(section, point, load, source, corner):
     params.update(zip(("rterm", "lterm", "cterm"), series(termination, frequency)))
     return params
 
+
+# least resistance of the collector network behind match_12 and match_23
+SOURCE_FLOOR_OHM = 1.0
 
 SOURCE_TRIALS = ((50.0, 1e-12, 1e-12), (100.0, 1e-12, 1e-12), (50.0, 150e-12, 1e-12))
 
@@ -466,21 +476,33 @@ def source_networks(corner, point, folder):
     simulate(folder, "model_source", fill(BENCHES / "model_source.sp", params, corner.header, corner.netlist))
     names = [f"z{network}{number}" for network in (12, 23) for number in (1, 2, 3)]
     values = _vectors(folder / "model_source.raw", names, "z121")
-    sources = {}
+    sources, notes = {}, []
     for section, network, presented in ((2, 12, point.zout1), (3, 23, point.zout2)):
         coefficients = mobius(trials, [values[f"z{network}{number}"] for number in (1, 2, 3)])
         impedance = termination_for(presented, coefficients)
-        if not impedance.real > 0:
-            raise ModelError(f"match_{network} presents {presented:.4g} ohm only from {impedance:.4g} ohm, "
-                             "which no passive source is")
-        sources[section] = (impedance, *two_port(coefficients))
-    return sources
+        if not presented.real > 0:
+            raise ModelError(f"section {section - 1} has output impedance {presented:.4g} ohm, which no "
+                             "passive source presents")
+        if not impedance.real >= SOURCE_FLOOR_OHM:
+            # the section before has less output resistance than the network loses, or none (at fast_cold
+            # the driver's collector is active at fdrive): the source keeps its reactance with the floor's
+            # resistance, and the sweep is driven from what that presents, a little more resistive than the
+            # section before is
+            wanted, needed = presented, impedance
+            impedance = complex(SOURCE_FLOOR_OHM, impedance.imag)
+            presented = mobius_map(impedance, coefficients)
+            notes.append(f"section {section} source: match_{network} presents {wanted:.4g} ohm only from "
+                         f"{needed:.4g} ohm; the source is held at {impedance:.4g} ohm, which presents "
+                         f"{presented:.4g} ohm")
+        sources[section] = (impedance, *two_port(coefficients), presented)
+    return sources, notes
 
 
 def driver_termination(corner, point, folder):
     frequency = point.frequency
     trials = [point.zin3, point.zin3 + 10, point.zin3 + 10j]
-    params = {"vdd": corner.vdd, "fdrive": frequency, "lchoke": CHOKE_H, "rchoke": CHOKE_OHM}
+    params = {"vdd": corner.vdd, "fdrive": frequency, "lchoke": CHOKE_H, "rchoke": CHOKE_OHM,
+              "ldamp": CHOKE_DAMP_H}
     params.update(zip(("ridle", "lidle", "cidle"), series(source_branch(point.zout2, frequency), frequency)))
     for number, trial in enumerate(trials, 1):
         params.update(zip((f"rterm{number}", f"lterm{number}", f"cterm{number}"), series(trial, frequency)))
@@ -492,7 +514,7 @@ def driver_termination(corner, point, folder):
 
 def sweep_stage(section, corner, point, load, sources, folder):
     params = stage_params(section, point, load.result() if section == 1 else None,
-                          sources.result()[section] if section > 1 else None, corner)
+                          sources.result()[0][section] if section > 1 else None, corner)
     simulate(folder, "model_stage", fill(BENCHES / "model_stage.sp", params, corner.header, corner.netlist))
     points = stage_points(folder / "model_stage.raw", section, point.frequency)
     return points, cpu_seconds(folder / "model_stage_rusage.txt")
@@ -685,7 +707,7 @@ def sweep_sections(corner, point, pool, folder):
     sweeps, cpu = {}, {}
     for number in SECTIONS:
         sweeps[number], cpu[number] = runs[number].result()
-    return sweeps, cpu
+    return sweeps, cpu, sources.result()[1]
 
 
 def run(corner, whole=False):
@@ -696,8 +718,9 @@ def run(corner, whole=False):
             simulate(folder / "ac", "model_ac", fill(BENCHES / "model_ac.sp", {"vdd": corner.vdd}, corner.header,
                                                      corner.netlist))
             point = small_signal(folder / "ac" / "model_ac.raw")
-            sweeps, cpu = sweep_sections(corner, point, pool, folder)
+            sweeps, cpu, source_notes = sweep_sections(corner, point, pool, folder)
             sections, section_rows, notes = fit_sections(sweeps, point)
+            notes = source_notes + notes
             write_rows(folder / "sections.csv", section_rows, SECTION_COLUMNS)
 
             # small-drive gains of the three sweeps against the whole amplifier's transducer gain
