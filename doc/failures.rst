@@ -458,13 +458,13 @@ where the choke resonates with the stage input.
 Driver collector active at fast_cold
 ------------------------------------
 Symptom: with the choke mended, the model testbench stopped at fast_cold with "match_23 presents
-2.837-53.24j ohm only from -1.636-30.69j ohm".
+2.837-53.24j ohm only from -1.636-30.69j ohm" (before the base trap of the next note).
 Cause: at fast_cold the driver's collector has a negative output resistance at 60 GHz with 50 ohm at the
 amplifier input. The amplifier is stable with the output stage on it (mu where S21 is at least 0 dB 1.23),
 but no passive source behind match_23 presents the driver's output impedance to section 3.
 Fix: the source behind match_12 and match_23 keeps at least 1 ohm of resistance with its reactance. At
-fast_cold section 3 is then driven from 10.0-51.3j ohm in place of 2.8-53.2j ohm, and the testbench says so
-in its log.
+fast_cold section 3 is then driven from 8.7-52.0j ohm in place of 1.4-53.6j ohm (signoff sim model
+--corner fast_cold on e442fd5), and the testbench says so in its log.
 
 Trap losses at the output stage's base
 --------------------------------------
