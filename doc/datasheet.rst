@@ -80,8 +80,8 @@ Results
 Every figure below is generated from the sign-off runs by ``make datasheet``, and each names its run and
 its netlist kind. Psat and PAE are held on the transistors at typical and on the envelope model at every
 corner. The rows that CI holds are run at the four corners of the specification. The crossings come from
-``make corners`` and are never run by CI. The tables were generated in a clean clone of revision 931ff53,
-after its ``.ci/run`` (exit 0) and ``make corners JOBS=6``. ``make corners`` runs the model testbench at tt
+``make corners`` and are never run by CI. The tables were generated in a clean clone of revision 4bf75c7,
+after its ``.ci/run`` and ``make corners JOBS=6``. ``make corners`` runs the model testbench at tt
 only, since signoff sim holds its tt-only rows at whatever corner it is given; CI's run gives the model at
 every corner.
 
@@ -146,11 +146,15 @@ sweep runs beside it, and the errors of gain and Psat are printed as absolute va
 compares model and transistors at 55 and 65 GHz with S21 applied ahead of the model as a linear filter
 (``runs/model_band.txt``).
 
-The model's supply current at slow_hot runs about 0.65 mA above the output stage's in the amplifier at
-saturation. Driven by the real driver, the output stage draws less current at the same input power than
-driven by a clean sine through a passive network (``runs/pae_model_2.txt``), and no passive source removes
-that difference. Its peak PAE at slow_hot, 10.02 % against the transistors' 10.06 %, is the model row with
-the least margin (``runs/pae_model_3.txt``).
+At fast_cold the driver's collector has a negative output resistance at 60 GHz, so no passive source behind
+match_23 presents the driver's output impedance to the output stage. The source then keeps 1 ohm with the
+driver's reactance, and section 3 is driven from 8.7-52.0j ohm in place of 1.4-53.6j ohm. The model
+testbench prints this in its log. The amplifier itself is stable there (mu where S21 is at least 0 dB is 1.23).
+
+Driven by the real driver, the output stage draws less current at the same input power than driven by a
+clean sine through a passive network (``runs/pae_model_2.txt``), and no passive source removes that
+difference. The model's peak PAE at slow_hot is therefore 0.25 points under the transistors', 10.79 % against
+11.04 % in CI's run of 4bf75c7.
 
 Using the model in ngspice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -197,9 +201,8 @@ The power at a port is the sum of the squared in-phase and quadrature voltages o
 is 60 GHz. ``ngspice -b model/example.sp`` drives the model at -50 dBm of available power from a 50 ohm
 source and prints its gain, the sum of the file's section gains, the phase and the supply current. The gain
 must match the sum of the section gains within 0.1 dB. ``make model-params`` holds every corner to this
-before it copies, and ``tests/test_model_card.py`` holds a tt file and its garbled copies. The tt and
-slow_hot files in ``model/`` at this revision come from ``signoff sim`` runs of the model testbench on the
-extracted core, each named in its head, and are replaced by the files of CI's run.
+before it copies, and ``tests/test_model_card.py`` holds a tt file and its garbled copies. The four files in
+``model/`` come from CI's run of 4bf75c7, and each names that run in its head.
 
 Load-pull and output stage
 --------------------------
@@ -265,13 +268,14 @@ The driver's own row, its power gain in place at slow_hot, is out of reach. Thre
 ``runs/driver_gain_1.txt`` to ``runs/driver_gain_3.txt``. More driver current and a lighter load through
 match_23 each raised the gain to the limit but brought mu at fast_cold under 1 below the band. The row is
 the project's own budget for one stage. The amplifier's S21 at slow_hot, which the budget serves, is met.
-With the present networks the extracted driver misses the row at tt, slow_hot and slow_cold, with 6.67 dB at
-tt and 5.07 dB at slow_hot (``runs/layout.txt``).
+With the present networks the extracted driver misses the row at tt, slow_hot and slow_cold, with 6.77 dB at
+tt and 5.15 dB at slow_hot (CI's run of 4bf75c7).
 
-The pre-driver's own row, its power gain in place at slow_hot, is not met either. On the extracted cell it
-gives 7.61 dB at tt and 4.15 dB at slow_hot against 7 dB, so the stage starts 2.4 dB under its 10 dB budget at
-typical and loses 3.46 dB where the budget allows 3 dB (``runs/layout.txt``). The row stands in the pending
-rows.
+The pre-driver's own row, its power gain in place at slow_hot, is out of reach as well. On the extracted cell
+it gives 7.50 dB at tt and 3.99 dB at slow_hot against 7 dB (CI's run of 4bf75c7), so the stage starts 2.5 dB
+under its 10 dB budget at typical and loses 3.5 dB where the budget allows 3 dB. Its base resistors, which
+S11 at fast_cold needs, hold the gain; three attempts are recorded in ``runs/predriver_gain_1.txt`` to
+``runs/predriver_gain_3.txt``.
 
 The stretch row on PAE at typical is not met. PAE, Psat and the gain at slow_hot pull against each other
 through the current density, and the output stage's stabilisation costs in-band gain at every corner.
@@ -280,17 +284,21 @@ S21 at slow_hot was the row with the least margin through the design. Its four a
 ``runs/s21_slow_hot.txt``. The first cut missed the limit, the second was rejected for stability on the
 extracted core, and the third and fourth met it.
 
-The envelope model's rows are met at every corner. Its peak PAE at slow_hot, 10.02 % against 10 %, holds
-0.02 points and took three attempts (``runs/pae_model_1.txt`` to ``runs/pae_model_3.txt``): the first cut
-gave 9.78 %, a softer Rapp law 9.61 %, the real networks before each stage 9.96 %, and the previous collector
-drawn as a resistor in parallel with a capacitor 10.02 %. The planted fault on the model, the output stage
-drawn with three fingers, gives 4.58 dBm of model Psat at slow_hot and is caught by CI's faults check
-(runs/ci_timing.txt).
+The envelope model's rows are met at every corner. Its peak PAE at slow_hot is 10.79 % against the
+specification's 10 % and the project's own 10.5 % (CI's run of 4bf75c7). The model testbench reached 10.02 %
+with IREF charged at its node voltage in three attempts (``runs/pae_model_1.txt`` to
+``runs/pae_model_3.txt``). Charged at 3.3 V it read 9.83 %, and the reference followers' current and the
+base trap of match_23 recovered the rest (``runs/bias_efficiency.txt``, ``runs/pae_slow_hot_traps.txt``).
+The planted fault on the model, the output stage drawn with three fingers, is caught by CI's faults check on
+the model's Psat (``runs/ci_timing.txt``).
 
-The transistor card is used outside its fitted range in two places. The peak emitter current of a finger at
-saturation (testbench figures) is above the current range that the npn13G2 card is fitted for, and the bias
-followers run with their base-collector junctions forward biased (follower base-collector voltage in the
-testbench figures). No npn follower fed from VCC avoids the latter, and the card is extrapolated for both.
+The transistor card is used outside its fitted range in two places. The npn13G2 card is fitted up to 3 mA an
+emitter, 6 mA for a finger of Nx=2. Averaged over the last drive step, the worst finger of any stage stays
+within that range at every corner (row ``ie_avg``, 5.38 mA at fast_cold, the most). Its peak over the RF cycle
+does not: in class AB an output finger peaks at 11.8 mA and a driver finger at 13.2 mA at fast_cold (14.5 mA at
+65 GHz), and at tt 9.7 and 11.5 mA (drive testbench, CI's run of 4bf75c7), so the card is extrapolated over
+part of each cycle. The bias followers also run with their base-collector junctions forward biased (follower
+base-collector voltage in the testbench figures). No npn follower fed from VCC avoids that.
 
 Comparison
 ----------

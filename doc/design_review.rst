@@ -295,3 +295,88 @@ and output stage with the rest of the amplifier on its schematic, from ``signoff
      - Met: nine repeated instances in each of the reference, the reference follower and every stage
        follower; the 3-sigma rows hold at tt (runs/bias_mismatch.txt). At fast_cold, outside the rows,
        the pre-driver reaches 22.4 %.
+Review of the drawn core
+------------------------
+
+The landing with the drawn driver and output stage, the envelope model and the datasheet was run on a clean
+clone and read as netlists, raw files and extracted netlists, with further S-parameter runs at fast_cold
+under the kit's mismatch libraries and with the emitter-return estimate varied. RV-21 comes from the review
+of the plan's section on stability and margin. The state column gives the figures of CI's run of 4bf75c7
+(``.ci/run`` on a clean clone, every gain stage extracted, the bias cell on its schematic) unless it names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 24 24 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - RV-14
+     - serious
+     - S21 peaks below the band at every corner (26.0 dB at 51 GHz at tt, 35.2 dB at 53 GHz at
+       fast_cold) and falls 4.5 dB from 55 to 65 GHz.
+     - Networks retuned, interstage first and the outer networks after, around a return for each stage.
+     - Own rows ``s21_ripple`` (at most 2 dB at tt) and ``s21_peak_in_band`` (at least 0 dB at every
+       corner) on the sp testbench.
+     - Met: 0.99 dB of ripple at tt; the in-band peak exceeds the greatest S21 below 55 GHz by 0.155 dB at
+       slow_hot, the least margin, and by 0.29 to 0.81 dB elsewhere.
+   * - RV-15
+     - serious
+     - The mu row's least value is 1/|S22| of the output network at 0.1 GHz, blind to the active
+       minimum, which the mismatch libraries take to 0.979 at 47.75 GHz at fast_cold.
+     - mu judged where S21 is at least 0 dB.
+     - Own rows ``mu_active`` (at least 1.1 at every corner) and ``mu_active_mismatch`` (at least 1 in 20
+       samples at fast_cold).
+     - Met: 1.231 at fast_cold, the least corner, near 30 GHz; 1.225 in the worst of 20 samples.
+   * - RV-16
+     - serious
+     - The driver and the output stage share one 3 pH return estimate, and 3.5 pH takes mu to 0.82 at
+       fast_cold.
+     - Each stage returns to the ground of the network before it through its own bar over that network's
+       ground sheet: 1.58, 2.37 and 3.34 pH, estimated beside the inductors in ``spice/vband_pa.spice``.
+       Each stage's decoupler carries a series rsil against the resonance with its return.
+     - Own rows ``mu_return`` and ``mu_active_return``: the sp testbench at fast_cold with every return
+       at 0 and at 2 times its estimate (``kreturn``).
+     - Met: mu where S21 is at least 0 dB is 1.165 with the returns at zero and 1.291 at twice the
+       estimate; mu over the whole sweep is 1.026 in both.
+   * - RV-17
+     - serious
+     - S21 at slow_hot over 10 mismatch samples reaches 11.8 dB at three sigma.
+     - RV-14's retune and RV-18's base trap.
+     - Own row ``s21_3sigma_slow_hot`` (at least 12 dB, 3 sigma about the mean of 20 samples).
+     - Met: 12.95 dB at three sigma; the every-sample row reads 13.17 dB in the worst of its 10 samples.
+   * - RV-18
+     - serious
+     - Peak PAE at slow_hot is 9.86 % on the transistors and 9.83 % on the model with IREF charged at
+       3.3 V.
+     - IREF charged at 3.3 V in every testbench; the reference followers cut from 2.3 to 0.33 mA
+       (``runs/bias_efficiency.txt``); the base trap of match_23 on 150 pH, which loses 3.9 % of the
+       power at the output stage's base in place of 6.3 % (``runs/pae_slow_hot_traps.txt``).
+     - Own row ``pae_model_slow_hot`` (at least 10.5 %).
+     - Met: 10.79 % on the model and 11.04 % on the transistors at slow_hot.
+   * - RV-19
+     - minor
+     - At saturation an output finger peaks at 12.8 mA at fast_cold, against the card's fitted 3 mA per
+       emitter (6 mA a finger).
+     - The drive testbench prints each stage's largest per-finger average and peak emitter current at the
+       last step; the datasheet states the peak against the card's range.
+     - Own row ``ie_avg`` (at most 6 mA at every corner).
+     - Met: 5.38 mA at fast_cold, the most. The peaks stay outside the fitted range: 11.8 mA for an output
+       finger and 13.2 mA for a driver finger at fast_cold (14.5 mA at 65 GHz), stated in the datasheet.
+   * - RV-20
+     - minor
+     - The IREF node sits at 1.5 to 1.76 V, above VCC at the cold corners.
+     - Stated in the datasheet: IREF comes from the 3.3 V rail with 2.1 V of compliance.
+     - Datasheet, operating conditions.
+     - Stated; a reference node under 1.14 V is not built.
+   * - RV-21
+     - serious
+     - A margin row on mu above 1 GHz fails at every corner before any design work, because up to about
+       15 GHz mu is 1/|S22| of match_out's shunt inductor.
+     - The margin judged where S21 is at least 0 dB; the locked row keeps 0.1 to 120 GHz.
+     - RV-15's rows.
+     - Met with RV-15.

@@ -474,3 +474,14 @@ the power that reaches the output stage's base, so the driver compressed earlier
 Fix: 150 pH with a 5.4 um cap_cmim (about 880 ohm), which takes 3.9 % and gives 10.79 % on the model at
 slow_hot. A 400 pH output trap gave 0.1 point more and brought mu where S21 is at least 0 dB to 1.15 to 1.20 at
 fast_cold, so it is not built.
+
+Model fault unjudged at fast_cold
+---------------------------------
+Symptom: in CI's run of 4bf75c7 the three-finger fault took the model's Psat to 4.79 dBm at slow_hot, but
+signoff found no catch, because the faulty model stopped at fast_cold with "section 2 fit is poor:
+pout_rms_db 0.3591 over 0.3".
+Cause: driving the lighter three-finger stage, the driver's gain at fast_cold rises by 2.7 dB before it
+saturates, as its rectified base current raises its bias, and the AM-AM law's early step stopped at +3 dB.
+The unfaulted driver at fast_cold already sat on that bound.
+Fix: the early step may take -6 to +6 dB. Refitted from that run's sweeps, section 2 then fits to 0.18 dB rms;
+the fits at tt, slow_hot and slow_cold are unchanged (tests/test_envelope.py holds a 4 dB rise).

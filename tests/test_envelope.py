@@ -42,6 +42,17 @@ def test_gain_that_falls_holds_and_falls_again_is_followed():
     assert section.early_db == pytest.approx(-1.4, abs=0.05)
 
 
+def test_gain_that_rises_by_4_db_before_saturation_is_followed():
+    # a class-AB driver at the fast corner, whose rectified base current raises its gain before it saturates
+    levels = np.array([-40, -30, -24, -18, -13, -8, -5.3, -3.5])
+    shaped = Section(**{**vars(TRUE), "psat_dbm": 9.0, "smoothness": 3.0, "early_db": 4.0, "pearly_dbm": -10.0})
+    pin, pout, phase, current = _sweep(shaped, levels)
+    section, residuals = envelope.fit(pin, pout, phase, current, TRUE.iq)
+    assert not residuals.failures()
+    assert residuals.pout_rms_db < 0.05
+    assert section.early_db > 3
+
+
 def test_saleh_starts_at_the_small_signal_phase():
     assert envelope.saleh(0.0, 12.0, -0.3, 0.1) == pytest.approx(12.0)
     square = 2 * 50 * 1e-3

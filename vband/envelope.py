@@ -110,7 +110,7 @@ def _checked(pin_w, pout_w, phase_deg, current_a):
 def fit_amam(pin_w, pout_w):
     # gain at zero drive, saturation, smoothness and the early step are fitted: the gain within 1 dB of the
     # first step's, the smoothness no softer than 1, since below it the compiled model's gain has an
-    # unbounded slope at zero drive, and the early step within -6 to +3 dB; the fit starts from a plain
+    # unbounded slope at zero drive, and the early step within -6 to +6 dB; the fit starts from a plain
     # Rapp curve and from a step centred on each drive level, and keeps the best; where the sweep stops
     # short of saturation the saturation is ill-defined and the search creeps, hence the evaluations
     measured_dbm = 10 * np.log10(pout_w / 1e-3)
@@ -121,7 +121,7 @@ def fit_amam(pin_w, pout_w):
         return 10 * np.log10(rapp(pin_w, *parameters) / 1e-3) - measured_dbm
 
     lower = [first_db - 1, -40, 1, -6, pin_dbm.min() - 10]
-    upper = [first_db + 1, 40, 20, 3, pin_dbm.max() + 10]
+    upper = [first_db + 1, 40, 20, 6, pin_dbm.max() + 10]
     top = measured_dbm.max() + 1.0
     starts = [[first_db, top, 2.0, 0.0, float(np.median(pin_dbm))]]
     starts += [[first_db, top, 2.0, step, level] for level in pin_dbm for step in (-1.0, 0.5)]

@@ -27,38 +27,37 @@ at 1.4 to 1.7 V, so it must come from a source with at least 2.1 V of compliance
 
 Every row of the specification at every corner, with its netlist kind and the run that made it, is in the
 datasheet (`doc/datasheet.rst` and its generated tables). The figures below come from `signoff run
-signoff/vband_pa.toml`, run by `.ci/run` on a clean clone of revision 92024c9, before the pre-driver was
-drawn. The driver and the output stage are simulated there from their extracted netlists (capacitance only),
-and the bias cell, the pre-driver and the networks from their schematic and SPICE netlists. With the
-pre-driver extracted as well, S21 at tt falls by 0.44 dB to 20.35 dB at 65 GHz and S11 rises to -16.4 dB
-(runs/predriver_extracted.txt). Psat and PAE are held on the transistors at tt and on the
-envelope model at every corner.
+signoff/vband_pa.toml`, run by `.ci/run` on a clean clone of revision 4bf75c7. The pre-driver, the driver and
+the output stage are simulated there from their extracted netlists (capacitance only), and the bias cell and
+the networks from their schematic and SPICE netlists. Psat and PAE are held on the transistors at tt and on
+the envelope model at every corner.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| S21 least, 55 to 65 GHz | at least 12 dB | 20.8 dB | 13.0 dB | 18.4 dB | 28.3 dB |
-| S11 greatest, 55 to 65 GHz | at most -7 dB | -18.3 dB | -11.5 dB | -20.2 dB | -10.5 dB |
-| S22 greatest, 55 to 65 GHz | at most -6 dB | -13.1 dB | -11.6 dB | -12.5 dB | -14.1 dB |
-| Rollett mu least, 0.1 to 120 GHz | at least 1 | 1.023 | 1.023 | 1.023 | 1.023 |
-| Transient gain at 60 GHz, small drive | at least 12 dB | 23.2 dB | 15.1 dB | 20.9 dB | 31.3 dB |
-| Peak VCE of any HBT up to 6 dB compression, 60 GHz | at most 2.0 V | 1.74 V | 1.68 V | 1.68 V | 1.86 V |
-| Saturated output power, transistors | at least 5 dBm at tt | 9.3 dBm |  |  |  |
-| Peak PAE, transistors | at least 10 % at tt | 14.2 % |  |  |  |
-| Saturated output power, envelope model | at least 5 dBm | 9.6 dBm | 7.2 dBm | 8.4 dBm | 10.7 dBm |
-| Peak PAE, envelope model | at least 10 % | 14.9 % | 10.02 % | 13.4 % | 17.4 % |
-| Model gain and Psat against the transistors, tt | at most 1 dB each | 0.06 dB, 0.31 dB | | | |
-| Quiescent DC power | at most 40 mW at tt | 23.7 mW |  |  |  |
-| Bias loop phase margin | at least 45 deg | 85 deg | 86 deg | 85 deg | 85 deg |
+| S21 least, 55 to 65 GHz | at least 12 dB | 20.6 dB | 13.5 dB | 18.5 dB | 27.4 dB |
+| S11 greatest, 55 to 65 GHz | at most -7 dB | -11.1 dB | -9.8 dB | -13.7 dB | -8.1 dB |
+| S22 greatest, 55 to 65 GHz | at most -6 dB | -9.5 dB | -9.1 dB | -9.1 dB | -9.6 dB |
+| Rollett mu least, 0.1 to 120 GHz | at least 1 | 1.026 | 1.026 | 1.026 | 1.026 |
+| Rollett mu least where S21 is at least 0 dB (own row) | at least 1.1 | 1.31 | 1.49 | 1.31 | 1.23 |
+| Transient gain at 60 GHz, small drive | at least 12 dB | 21.4 dB | 14.4 dB | 19.6 dB | 28.5 dB |
+| Peak VCE of any HBT up to 6 dB compression, 60 GHz | at most 2.0 V | 1.74 V | 1.56 V | 1.62 V | 1.93 V |
+| Saturated output power, transistors | at least 5 dBm at tt | 9.6 dBm |  |  |  |
+| Peak PAE, transistors | at least 10 % at tt | 15.8 % |  |  |  |
+| Saturated output power, envelope model | at least 5 dBm | 9.8 dBm | 7.5 dBm | 8.5 dBm | 11.1 dBm |
+| Peak PAE, envelope model | at least 10 % | 16.2 % | 10.8 % | 14.5 % | 19.1 % |
+| Model gain and Psat against the transistors, tt | at most 1 dB each | 0.04 dB, 0.14 dB | | | |
+| Quiescent DC power, IREF charged at 3.3 V | at most 40 mW at tt | 22.3 mW |  |  |  |
+| Bias loop phase margin | at least 45 deg | 82 deg | 84 deg | 83 deg | 81 deg |
 
-The envelope model's figures come from the model testbench's own output at each corner. Its PAE at
-slow_hot, 10.02 % against the transistors' 10.06 %, is the model row with the least margin: the model's
-output stage draws about 0.65 mA more than in the amplifier, since a passive source feeds it a clean sine
-where the driver does not (runs/pae_model_1.txt to runs/pae_model_3.txt). The driver's own row (at least
-7 dB of power gain in place) is recorded as out of reach after three attempts, the best of which gave 6.75 dB
-at slow_hot. With the present networks it misses at tt, slow_hot and slow_cold (5.07 dB at slow_hot on its
-extracted cell, runs/layout.txt). The pre-driver's own row of the same kind misses at slow_hot with 4.15 dB
-on its extracted cell and is pending (runs/layout.txt). Over 20 mismatch samples the quiescent power is at
-most 24.7 mW.
+The project's own rows hold the margins that the next blocks need. S21 varies by 0.99 dB over the band at tt,
+and at every corner it peaks in the band. mu where S21 is at least 0 dB holds 1.23 in the worst of 20 mismatch
+samples at fast_cold and 1.16 with every emitter return at zero. S21 at slow_hot holds 12.9 dB at three
+sigma over 20 samples, and the model's PAE at slow_hot 10.8 % against the own row's 10.5 %. The worst finger's
+average emitter current at saturation is 5.4 mA at fast_cold, within the card's 6 mA a finger, while its peak
+over the cycle reaches 11.8 mA (the datasheet states both). The driver's and the pre-driver's own rows (at
+least 7 dB of power gain in place) are out of reach after three attempts each: 5.15 dB and 3.99 dB at slow_hot
+on their extracted cells. The CI run took 32 minutes on 8 cores, over the 30-minute aim
+(`runs/ci_timing.txt`).
 
 ## Sign-off
 
