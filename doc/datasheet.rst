@@ -125,13 +125,14 @@ Envelope model
 carry the in-phase and quadrature parts of the input and output voltage on 50 ohm, and it draws its supply
 current from VCC and the reference current at the fitted IREF voltage. Three sections are cascaded, each one
 stage with the network after it (match_in joins the pre-driver), so every network is counted once. A section
-has a Rapp power gain (gain at zero drive, saturated power, smoothness) whose gain first takes an early step
-(its size and the input power at its middle), a Saleh phase term, and a supply current that rises from its
-quiescent value with the power it is driven with. The early step follows a stage whose class-A current runs
-out before it saturates, after which the rectified base current raises its bias and the gain holds: the
-driver at slow_cold loses 0.95 dB by -7 dBm in, holds within 0.02 dB up to -3 dBm and then saturates
-(section 2's sweep in the model testbench at slow_cold, extracted driver, CI, runs/model.txt), which one
-Rapp knee cannot follow.
+has a Rapp power gain (gain at zero drive, saturated power, smoothness) whose gain first takes two steps
+(each with its size and the input power at its middle), a Saleh phase term, and a supply current that rises
+from its quiescent value with the power it is driven with. The steps follow a stage whose class-A current
+runs out before it saturates, after which the rectified base current raises its bias. The driver at
+slow_cold loses 0.95 dB by -7 dBm in, holds within 0.02 dB up to -3 dBm and then saturates (section 2's sweep
+in the model testbench at slow_cold, extracted driver, CI, runs/model.txt), which one Rapp knee cannot
+follow. At fast_cold the driver loses 0.4 dB and then gains 1 dB before it saturates (section 2's sweep in
+CI's run of dc5fb6a), which needs both steps.
 
 The model testbench (``signoff sim signoff/vband_pa.toml model --corner C``) fits every section at the corner
 from a drive sweep of its own stage on the extracted core, the three sweeps at once. The pre-driver is driven
@@ -161,8 +162,9 @@ Using the model in ngspice
 
 The model testbench writes the fitted parameters of its corner into its run folder as an ngspice include,
 ``vband_pa_env_CORNER.inc``. Every corner's file defines the same model card, ``vband_pa_fit``, so a deck
-takes any corner by changing one line. The file also sets the three section gains at small drive
-(``section1_gain_db`` to ``section3_gain_db``) as parameters, and its head names the corner with its supply
+takes any corner by changing one line. The file also sets the three section gains at the stage sweeps' first
+step (``section1_gain_db`` to ``section3_gain_db``) and that step's available power (``pavs_first_dbm``) as
+parameters, and its head names the corner with its supply
 and temperature, the command and run folder, the revision and the netlist kind. ``make model-params``
 copies the four corners' files of the last sign-off run (``build/signoff/vband_pa/spec/model/CORNER/``)
 into ``model/``. It checks every file first, and copies none when a corner's file is missing, cannot be
@@ -198,8 +200,8 @@ file, as ``model/example.sp`` does:
      - ground
 
 The power at a port is the sum of the squared in-phase and quadrature voltages over 100 ohm, and the carrier
-is 60 GHz. ``ngspice -b model/example.sp`` drives the model at -50 dBm of available power from a 50 ohm
-source and prints its gain, the sum of the file's section gains, the phase and the supply current. The gain
+is 60 GHz. ``ngspice -b model/example.sp`` drives the model at ``pavs_first_dbm`` from a 50 ohm source, so
+each section sees the drive at which its gain was measured, and prints its gain, the sum of the file's section gains, the phase and the supply current. The gain
 must match the sum of the section gains within 0.1 dB. ``make model-params`` holds every corner to this
 before it copies, and ``tests/test_model_card.py`` holds a tt file and its garbled copies. The four files in
 ``model/`` come from CI's run of 4bf75c7, and each names that run in its head.

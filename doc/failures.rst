@@ -485,3 +485,15 @@ saturates, as its rectified base current raises its bias, and the AM-AM law's ea
 The unfaulted driver at fast_cold already sat on that bound.
 Fix: the early step may take -6 to +6 dB. Refitted from that run's sweeps, section 2 then fits to 0.18 dB rms;
 the fits at tt, slow_hot and slow_cold are unchanged (tests/test_envelope.py holds a 4 dB rise).
+
+Corner files off their section gains
+------------------------------------
+Symptom: make model-params refused the files of CI's run of dc5fb6a: the model's gain in model/example.sp
+was 0.106, 0.148 and 0.260 dB from the section gains at slow_hot, slow_cold and fast_cold (0.1 dB allowed).
+Cause: two things. The example drove the model at -50 dBm, while the section gains are measured at the
+stage sweeps' first step, up to 0.1 dB into compression. And at fast_cold the driver's gain falls by 0.4 dB
+and then rises by 1 dB before it saturates, which one gain step cannot follow, so its fit sat 0.21 dB under
+the first step.
+Fix: every corner file carries the available power of the first step (pavs_first_dbm), at which the example
+drives the model, and the AM-AM law takes a second gain step. Refitted from that run's sweeps, the four files
+come within 0.017 to 0.043 dB, and every section fits within 0.11 dB rms.

@@ -1,7 +1,7 @@
 vband_pa envelope model at one corner, gain at small drive
-* any corner's file defines the card vband_pa_fit and its section gains
+* any corner's file defines the card vband_pa_fit, its section gains and the level they were measured at
 .include vband_pa_env_tt.inc
-.param vdd=1.2 iref=0.5m pavs_dbm=-50
+.param vdd=1.2 iref=0.5m pavs_dbm={pavs_first_dbm}
 .csparam pavs_dbm={pavs_dbm}
 .csparam section_sum_db={section1_gain_db+section2_gain_db+section3_gain_db}
 

@@ -14,6 +14,8 @@ module vband_pa_env(in_i, in_q, out_i, out_q, vcc, iref, vss);
     parameter real smoothness1 = 2.0 from (0:inf);
     parameter real early_db1 = 0.0;
     parameter real pearly_dbm1 = 0.0;
+    parameter real second_db1 = 0.0;
+    parameter real psecond_dbm1 = 0.0;
     parameter real phase_deg1 = 0.0;
     parameter real alpha1 = 0.0;
     parameter real beta1 = 0.0 from [0:inf);
@@ -29,6 +31,8 @@ module vband_pa_env(in_i, in_q, out_i, out_q, vcc, iref, vss);
     parameter real smoothness2 = 2.0 from (0:inf);
     parameter real early_db2 = 0.0;
     parameter real pearly_dbm2 = 0.0;
+    parameter real second_db2 = 0.0;
+    parameter real psecond_dbm2 = 0.0;
     parameter real phase_deg2 = 0.0;
     parameter real alpha2 = 0.0;
     parameter real beta2 = 0.0 from [0:inf);
@@ -44,6 +48,8 @@ module vband_pa_env(in_i, in_q, out_i, out_q, vcc, iref, vss);
     parameter real smoothness3 = 2.0 from (0:inf);
     parameter real early_db3 = 0.0;
     parameter real pearly_dbm3 = 0.0;
+    parameter real second_db3 = 0.0;
+    parameter real psecond_dbm3 = 0.0;
     parameter real phase_deg3 = 0.0;
     parameter real alpha3 = 0.0;
     parameter real beta3 = 0.0 from [0:inf);
@@ -59,15 +65,25 @@ module vband_pa_env(in_i, in_q, out_i, out_q, vcc, iref, vss);
 
     real p0, p1, p2, g1, g2, g3, gain, theta, current;
 
-    // Rapp saturation of the linear output, whose gain first takes a step of early_db, half done at
-    // pearly_dbm in (the class-A current running out, then the rectified base current raising the bias)
-    analog function real rapp;
-        input pin, gain_db, psat_dbm, smoothness, early_db, pearly_dbm;
-        real pin, gain_db, psat_dbm, smoothness, early_db, pearly_dbm;
-        real ratio, linear;
+    // gain step of step_db, half done at pstep_dbm in
+    analog function real step;
+        input pin, step_db, pstep_dbm;
+        real pin, step_db, pstep_dbm;
+        real ratio;
         begin
-            ratio = pin / (1e-3 * pow(10, pearly_dbm / 10));
-            linear = pow(10, gain_db / 10) * (1 + (pow(10, early_db / 10) - 1) * ratio / (1 + ratio));
+            ratio = pin / (1e-3 * pow(10, pstep_dbm / 10));
+            step = 1 + (pow(10, step_db / 10) - 1) * ratio / (1 + ratio);
+        end
+    endfunction
+
+    // Rapp saturation of the linear output, whose gain first takes two steps (the class-A current running
+    // out, then the rectified base current raising the bias)
+    analog function real rapp;
+        input pin, gain_db, psat_dbm, smoothness, early_db, pearly_dbm, second_db, psecond_dbm;
+        real pin, gain_db, psat_dbm, smoothness, early_db, pearly_dbm, second_db, psecond_dbm;
+        real linear;
+        begin
+            linear = pow(10, gain_db / 10) * step(pin, early_db, pearly_dbm) * step(pin, second_db, psecond_dbm);
             rapp = linear / pow(1 + pow(linear * pin / (1e-3 * pow(10, psat_dbm / 10)), smoothness), 1 / smoothness);
         end
     endfunction
@@ -93,14 +109,17 @@ module vband_pa_env(in_i, in_q, out_i, out_q, vcc, iref, vss);
     endfunction
 
     analog begin
-        // input power, each section's power gain (Rapp with its early step), and the power it delivers
+        // input power, each section's power gain (Rapp with its two steps), and the power it delivers
         // to the next
         p0 = (V(in_i, vss) * V(in_i, vss) + V(in_q, vss) * V(in_q, vss)) / (2 * r0);
-        g1 = rapp(p0, gain_db1, psat_dbm1, smoothness1, early_db1, pearly_dbm1);
+        g1 = rapp(p0, gain_db1, psat_dbm1, smoothness1, early_db1, pearly_dbm1,
+                  second_db1, psecond_dbm1);
         p1 = g1 * p0;
-        g2 = rapp(p1, gain_db2, psat_dbm2, smoothness2, early_db2, pearly_dbm2);
+        g2 = rapp(p1, gain_db2, psat_dbm2, smoothness2, early_db2, pearly_dbm2,
+                  second_db2, psecond_dbm2);
         p2 = g2 * p1;
-        g3 = rapp(p2, gain_db3, psat_dbm3, smoothness3, early_db3, pearly_dbm3);
+        g3 = rapp(p2, gain_db3, psat_dbm3, smoothness3, early_db3, pearly_dbm3,
+                  second_db3, psecond_dbm3);
 
         // phase of each section from its own input (Saleh)
         theta = `M_PI / 180 * (phase_deg1 + phase_deg2 + phase_deg3)

@@ -5,7 +5,7 @@ from vband import envelope
 from vband.envelope import FitError, Section
 
 TRUE = Section(gain_db=8.0, psat_dbm=10.5, smoothness=1.6, early_db=-1.0, pearly_dbm=-10.0,
-               phase_deg=170.0, alpha=-0.3, beta=0.15,
+               second_db=0.0, psecond_dbm=0.0, phase_deg=170.0, alpha=-0.3, beta=0.15,
                iq=7e-3, idrive=15e-3, pknee_dbm=-2.0, order_low=1.2, order_high=0.25)
 
 
@@ -39,7 +39,7 @@ def test_gain_that_falls_holds_and_falls_again_is_followed():
     section, residuals = envelope.fit(pin, pout, phase, current, TRUE.iq)
     assert not residuals.failures()
     assert residuals.pout_rms_db < 0.01
-    assert section.early_db == pytest.approx(-1.4, abs=0.05)
+    assert section.early_db + section.second_db == pytest.approx(-1.4, abs=0.05)
 
 
 def test_gain_that_rises_by_4_db_before_saturation_is_followed():
@@ -50,7 +50,20 @@ def test_gain_that_rises_by_4_db_before_saturation_is_followed():
     section, residuals = envelope.fit(pin, pout, phase, current, TRUE.iq)
     assert not residuals.failures()
     assert residuals.pout_rms_db < 0.05
-    assert section.early_db > 3
+    assert section.early_db + section.second_db > 3
+
+
+def test_gain_that_falls_then_rises_before_saturation_is_followed():
+    # the driver at fast_cold: its class-A current runs out, then its rectified base current raises its bias
+    levels = np.array([-35, -25, -19, -13, -8.8, -6.7, -3.9, -1.7, 0.2])
+    shaped = Section(**{**vars(TRUE), "psat_dbm": 9.5, "smoothness": 2.6, "early_db": -0.6, "pearly_dbm": -16.0,
+                        "second_db": 2.0, "psecond_dbm": -4.0})
+    pin, pout, phase, current = _sweep(shaped, levels)
+    section, residuals = envelope.fit(pin, pout, phase, current, TRUE.iq)
+    assert residuals.pout_rms_db < 0.02
+    assert section.gain_db == pytest.approx(TRUE.gain_db, abs=0.02)
+    assert min(section.early_db, section.second_db) < -0.3
+    assert max(section.early_db, section.second_db) > 1.5
 
 
 def test_saleh_starts_at_the_small_signal_phase():
@@ -67,8 +80,8 @@ def test_synthetic_section_is_recovered():
     assert section.gain_db == pytest.approx(TRUE.gain_db, abs=0.01)
     assert section.psat_dbm == pytest.approx(TRUE.psat_dbm, abs=0.02)
     assert section.smoothness == pytest.approx(TRUE.smoothness, rel=0.02)
-    assert section.early_db == pytest.approx(TRUE.early_db, abs=0.02)
-    assert section.pearly_dbm == pytest.approx(TRUE.pearly_dbm, abs=0.3)
+    # the two steps may share the one step of the curve
+    assert section.early_db + section.second_db == pytest.approx(TRUE.early_db, abs=0.05)
     assert section.phase_deg == pytest.approx(TRUE.phase_deg, abs=0.05)
     assert section.alpha == pytest.approx(TRUE.alpha, rel=0.02)
     assert section.beta == pytest.approx(TRUE.beta, rel=0.05)

@@ -176,9 +176,11 @@ def test_model_rows_stop_at_six_db_of_compression():
 
 
 def test_compiled_model_follows_the_laws(tmp_path):
-    sections = [envelope.Section(7.2, 11.0, 1.5, 0.0, 0.0, 170.0, -0.2, 0.1, 3e-3, 5e-3, -8.0, 1.0, 0.3),
-                envelope.Section(7.9, 10.0, 1.3, -1.2, -12.0, -40.0, -0.3, 0.2, 6e-3, 10e-3, -3.0, 1.1, 0.3),
-                envelope.Section(8.1, 10.9, 1.25, 0.4, -5.0, 171.0, -0.3, 0.14, 7.2e-3, 15e-3, -2.0, 1.2, 0.22)]
+    sections = [envelope.Section(7.2, 11.0, 1.5, 0.0, 0.0, 0.0, 0.0, 170.0, -0.2, 0.1, 3e-3, 5e-3, -8.0, 1.0, 0.3),
+                envelope.Section(7.9, 10.0, 1.3, -1.2, -12.0, 0.8, -4.0, -40.0, -0.3, 0.2, 6e-3, 10e-3, -3.0, 1.1,
+                                 0.3),
+                envelope.Section(8.1, 10.9, 1.25, 0.4, -5.0, 0.0, 0.0, 171.0, -0.3, 0.14, 7.2e-3, 15e-3, -2.0, 1.2,
+                                 0.22)]
     point = model.SmallSignal(F0, 1 + 0j, 0j, 0j, 0j, 0j, (0, 0, 0), -40.0,
                               {"isup": 20e-3, "ic1": 3e-3, "ic2": 6e-3, "ic3": 7.2e-3, "ib1": 0, "ib2": 0,
                                "ib3": 0, "vref": 1.6, "piref": 0.8e-3})

@@ -30,9 +30,9 @@ def early(pin_w, early_db, pearly_dbm):
     return 1 + (10 ** (early_db / 10) - 1) * ratio / (1 + ratio)
 
 
-def rapp(pin_w, gain_db, psat_dbm, smoothness, early_db=0.0, pearly_dbm=0.0):
-    # Rapp saturation of the linear output, whose gain takes the early step first
-    gain = 10 ** (gain_db / 10) * early(pin_w, early_db, pearly_dbm)
+def rapp(pin_w, gain_db, psat_dbm, smoothness, early_db=0.0, pearly_dbm=0.0, second_db=0.0, psecond_dbm=0.0):
+    # Rapp saturation of the linear output, whose gain takes the two steps first
+    gain = 10 ** (gain_db / 10) * early(pin_w, early_db, pearly_dbm) * early(pin_w, second_db, psecond_dbm)
     psat = 1e-3 * 10 ** (psat_dbm / 10)
     linear = gain * np.asarray(pin_w, dtype=float)
     return linear / (1 + (linear / psat) ** smoothness) ** (1 / smoothness)
@@ -56,6 +56,8 @@ class Section:
     smoothness: float
     early_db: float
     pearly_dbm: float
+    second_db: float
+    psecond_dbm: float
     phase_deg: float
     alpha: float
     beta: float
@@ -66,7 +68,8 @@ class Section:
     order_high: float
 
     def pout(self, pin_w):
-        return rapp(pin_w, self.gain_db, self.psat_dbm, self.smoothness, self.early_db, self.pearly_dbm)
+        return rapp(pin_w, self.gain_db, self.psat_dbm, self.smoothness, self.early_db, self.pearly_dbm,
+                    self.second_db, self.psecond_dbm)
 
     def phase(self, pin_w):
         return saleh(pin_w, self.phase_deg, self.alpha, self.beta)
@@ -108,26 +111,32 @@ def _checked(pin_w, pout_w, phase_deg, current_a):
 
 
 def fit_amam(pin_w, pout_w):
-    # gain at zero drive, saturation, smoothness and the early step are fitted: the gain within 1 dB of the
+    # gain at zero drive, saturation, smoothness and two gain steps are fitted: the gain within 1 dB of the
     # first step's, the smoothness no softer than 1, since below it the compiled model's gain has an
-    # unbounded slope at zero drive, and the early step within -6 to +6 dB; the fit starts from a plain
-    # Rapp curve and from a step centred on each drive level, and keeps the best; where the sweep stops
-    # short of saturation the saturation is ill-defined and the search creeps, hence the evaluations
+    # unbounded slope at zero drive, and each step within -6 to +6 dB. A class-AB driver at the fast corner
+    # first loses gain as its class-A current runs out and then gains more as its rectified base current
+    # raises its bias, which one step cannot follow. The fit starts from a plain Rapp curve, from one step
+    # centred on each drive level, and from a fall and a later rise at each pair of levels, and keeps the
+    # best; where the sweep stops short of saturation the saturation is ill-defined and the search creeps,
+    # hence the evaluations
     measured_dbm = 10 * np.log10(pout_w / 1e-3)
     pin_dbm = 10 * np.log10(pin_w / 1e-3)
     first_db = measured_dbm[0] - pin_dbm[0]
+    middle = float(np.median(pin_dbm))
 
     def residual(parameters):
         return 10 * np.log10(rapp(pin_w, *parameters) / 1e-3) - measured_dbm
 
-    lower = [first_db - 1, -40, 1, -6, pin_dbm.min() - 10]
-    upper = [first_db + 1, 40, 20, 6, pin_dbm.max() + 10]
+    lower = [first_db - 1, -40, 1, -6, pin_dbm.min() - 10, -6, pin_dbm.min() - 10]
+    upper = [first_db + 1, 40, 20, 6, pin_dbm.max() + 10, 6, pin_dbm.max() + 10]
     top = measured_dbm.max() + 1.0
-    starts = [[first_db, top, 2.0, 0.0, float(np.median(pin_dbm))]]
-    starts += [[first_db, top, 2.0, step, level] for level in pin_dbm for step in (-1.0, 0.5)]
+    starts = [[first_db, top, 2.0, 0.0, middle, 0.0, middle]]
+    starts += [[first_db, top, 2.0, step, level, 0.0, middle] for level in pin_dbm for step in (-1.0, 0.5)]
+    starts += [[first_db, top, 2.0, -0.5, fall, 1.0, rise]
+               for number, fall in enumerate(pin_dbm) for rise in pin_dbm[number + 1:]]
     best = None
     for start in starts:
-        result = least_squares(residual, start, bounds=(lower, upper), x_scale=[0.1, 1, 0.5, 0.5, 3],
+        result = least_squares(residual, start, bounds=(lower, upper), x_scale=[0.1, 1, 0.5, 0.5, 3, 0.5, 3],
                                max_nfev=5000)
         if result.success and (best is None or result.cost < best.cost):
             best = result

@@ -626,7 +626,7 @@ def write_card(corner, sections, point, figures):
     card = {name: value for name, value in model_params(sections, point, corner).items() if name != "vdd"}
     path = corner.folder / model_card.file_name(corner.name)
     try:
-        model_card.write(path, card, {name: figures[name] for name in model_card.GAINS},
+        model_card.write(path, card, {name: figures[name] for name in model_card.GAINS}, point.first_dbm,
                          model_card.header(corner, corner.netlist, point.frequency, figures))
     except (model_card.CardError, KeyError) as error:
         raise ModelError(f"{path}: {error}") from None
