@@ -495,5 +495,6 @@ stage sweeps' first step, up to 0.1 dB into compression. And at fast_cold the dr
 and then rises by 1 dB before it saturates, which one gain step cannot follow, so its fit sat 0.21 dB under
 the first step.
 Fix: every corner file carries the available power of the first step (pavs_first_dbm), at which the example
-drives the model, and the AM-AM law takes a second gain step. Refitted from that run's sweeps, the four files
-come within 0.017 to 0.043 dB, and every section fits within 0.11 dB rms.
+drives the model, and the AM-AM law takes a second gain step, fitted from a fall and a rise at each pair of
+drive levels wherever one step leaves more than 0.02 dB rms. Refitted from that run's sweeps, the four files
+come within 0.016 to 0.065 dB, and every section fits within 0.11 dB rms.

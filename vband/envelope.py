@@ -110,6 +110,9 @@ def _checked(pin_w, pout_w, phase_deg, current_a):
     return [values[order] for values in arrays]
 
 
+PAIRS_RMS_DB = 0.02
+
+
 def fit_amam(pin_w, pout_w):
     # gain at zero drive, saturation, smoothness and two gain steps are fitted: the gain within 1 dB of the
     # first step's, the smoothness no softer than 1, since below it the compiled model's gain has an
@@ -127,19 +130,32 @@ def fit_amam(pin_w, pout_w):
     def residual(parameters):
         return 10 * np.log10(rapp(pin_w, *parameters) / 1e-3) - measured_dbm
 
+    def one_step(parameters):
+        return residual([*parameters, 0.0, middle])
+
     lower = [first_db - 1, -40, 1, -6, pin_dbm.min() - 10, -6, pin_dbm.min() - 10]
     upper = [first_db + 1, 40, 20, 6, pin_dbm.max() + 10, 6, pin_dbm.max() + 10]
+    scale = [0.1, 1, 0.5, 0.5, 3, 0.5, 3]
     top = measured_dbm.max() + 1.0
-    starts = [[first_db, top, 2.0, 0.0, middle, 0.0, middle]]
-    starts += [[first_db, top, 2.0, step, level, 0.0, middle] for level in pin_dbm for step in (-1.0, 0.5)]
-    starts += [[first_db, top, 2.0, -0.5, fall, 1.0, rise]
-               for number, fall in enumerate(pin_dbm) for rise in pin_dbm[number + 1:]]
+    single = [[first_db, top, 2.0, 0.0, middle]]
+    single += [[first_db, top, 2.0, step, level] for level in pin_dbm for step in (-1.0, 0.5)]
+    pairs = [[first_db, top, 2.0, -0.5, fall, 1.0, rise]
+             for number, fall in enumerate(pin_dbm) for rise in pin_dbm[number + 1:]]
+
+    # one step first, as a five-parameter fit; the pairs of levels, which cost most of the fit, only where
+    # one step leaves more than PAIRS_RMS_DB
     best = None
-    for start in starts:
-        result = least_squares(residual, start, bounds=(lower, upper), x_scale=[0.1, 1, 0.5, 0.5, 3, 0.5, 3],
-                               max_nfev=5000)
+    for start in single:
+        result = least_squares(one_step, start, bounds=(lower[:5], upper[:5]), x_scale=scale[:5], max_nfev=5000)
         if result.success and (best is None or result.cost < best.cost):
             best = result
+    if best is not None:
+        best.x = np.array([*best.x, 0.0, middle])
+    if best is None or np.sqrt(np.mean(best.fun ** 2)) > PAIRS_RMS_DB:
+        for start in pairs:
+            result = least_squares(residual, start, bounds=(lower, upper), x_scale=scale, max_nfev=5000)
+            if result.success and (best is None or result.cost < best.cost):
+                best = result
     if best is None:
         raise FitError("AM-AM fit did not converge from any start")
     return best.x, best.fun
