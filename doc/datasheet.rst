@@ -80,8 +80,9 @@ Results
 Every figure below is generated from the sign-off runs by ``make datasheet``, and each names its run and
 its netlist kind. Psat and PAE are held on the transistors at typical and on the envelope model at every
 corner. The rows that CI holds are run at the four corners of the specification. The crossings come from
-``make corners`` and are never run by CI. The tables were generated in a clean clone of revision 4bf75c7,
-after its ``.ci/run`` and ``make corners JOBS=6``. ``make corners`` runs the model testbench at tt
+``make corners`` and are never run by CI. The tables were generated in a clean clone of revision 975eb1e,
+after its ``.ci/run``. ``make corners JOBS=6`` ran in a clean clone of dc5fb6a, which has the same circuits
+and testbenches, and its model testbench at tt was run again on 975eb1e, whose model law differs. ``make corners`` runs the model testbench at tt
 only, since signoff sim holds its tt-only rows at whatever corner it is given; CI's run gives the model at
 every corner.
 
@@ -154,8 +155,8 @@ testbench prints this in its log. The amplifier itself is stable there (mu where
 
 Driven by the real driver, the output stage draws less current at the same input power than driven by a
 clean sine through a passive network (``runs/pae_model_2.txt``), and no passive source removes that
-difference. The model's peak PAE at slow_hot is therefore 0.25 points under the transistors', 10.79 % against
-11.04 % in CI's run of 4bf75c7.
+difference. The model's peak PAE at slow_hot is therefore 0.2 points under the transistors', 10.84 % against
+11.04 % in CI's run of 975eb1e.
 
 Using the model in ngspice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -204,7 +205,7 @@ is 60 GHz. ``ngspice -b model/example.sp`` drives the model at ``pavs_first_dbm`
 each section sees the drive at which its gain was measured, and prints its gain, the sum of the file's section gains, the phase and the supply current. The gain
 must match the sum of the section gains within 0.1 dB. ``make model-params`` holds every corner to this
 before it copies, and ``tests/test_model_card.py`` holds a tt file and its garbled copies. The four files in
-``model/`` come from CI's run of 4bf75c7, and each names that run in its head.
+``model/`` come from CI's run of 975eb1e, and each names that run in its head.
 
 Load-pull and output stage
 --------------------------
@@ -271,10 +272,10 @@ The driver's own row, its power gain in place at slow_hot, is out of reach. Thre
 match_23 each raised the gain to the limit but brought mu at fast_cold under 1 below the band. The row is
 the project's own budget for one stage. The amplifier's S21 at slow_hot, which the budget serves, is met.
 With the present networks the extracted driver misses the row at tt, slow_hot and slow_cold, with 6.77 dB at
-tt and 5.15 dB at slow_hot (CI's run of 4bf75c7).
+tt and 5.15 dB at slow_hot (CI's run of 975eb1e).
 
 The pre-driver's own row, its power gain in place at slow_hot, is out of reach as well. On the extracted cell
-it gives 7.50 dB at tt and 3.99 dB at slow_hot against 7 dB (CI's run of 4bf75c7), so the stage starts 2.5 dB
+it gives 7.50 dB at tt and 3.99 dB at slow_hot against 7 dB (CI's run of 975eb1e), so the stage starts 2.5 dB
 under its 10 dB budget at typical and loses 3.5 dB where the budget allows 3 dB. Its base resistors, which
 S11 at fast_cold needs, hold the gain; three attempts are recorded in ``runs/predriver_gain_1.txt`` to
 ``runs/predriver_gain_3.txt``.
@@ -286,8 +287,8 @@ S21 at slow_hot was the row with the least margin through the design. Its four a
 ``runs/s21_slow_hot.txt``. The first cut missed the limit, the second was rejected for stability on the
 extracted core, and the third and fourth met it.
 
-The envelope model's rows are met at every corner. Its peak PAE at slow_hot is 10.79 % against the
-specification's 10 % and the project's own 10.5 % (CI's run of 4bf75c7). The model testbench reached 10.02 %
+The envelope model's rows are met at every corner. Its peak PAE at slow_hot is 10.84 % against the
+specification's 10 % and the project's own 10.5 % (CI's run of 975eb1e). The model testbench reached 10.02 %
 with IREF charged at its node voltage in three attempts (``runs/pae_model_1.txt`` to
 ``runs/pae_model_3.txt``). Charged at 3.3 V it read 9.83 %, and the reference followers' current and the
 base trap of match_23 recovered the rest (``runs/bias_efficiency.txt``, ``runs/pae_slow_hot_traps.txt``).
@@ -298,7 +299,7 @@ The transistor card is used outside its fitted range in two places. The npn13G2 
 emitter, 6 mA for a finger of Nx=2. Averaged over the last drive step, the worst finger of any stage stays
 within that range at every corner (row ``ie_avg``, 5.38 mA at fast_cold, the most). Its peak over the RF cycle
 does not: in class AB an output finger peaks at 11.8 mA and a driver finger at 13.2 mA at fast_cold (14.5 mA at
-65 GHz), and at tt 9.7 and 11.5 mA (drive testbench, CI's run of 4bf75c7), so the card is extrapolated over
+65 GHz), and at tt 9.7 and 11.5 mA (drive testbench, CI's run of 975eb1e), so the card is extrapolated over
 part of each cycle. The bias followers also run with their base-collector junctions forward biased (follower
 base-collector voltage in the testbench figures). No npn follower fed from VCC avoids that.
 

@@ -301,7 +301,7 @@ Review of the drawn core
 The landing with the drawn driver and output stage, the envelope model and the datasheet was run on a clean
 clone and read as netlists, raw files and extracted netlists, with further S-parameter runs at fast_cold
 under the kit's mismatch libraries and with the emitter-return estimate varied. RV-21 comes from the review
-of the plan's section on stability and margin. The state column gives the figures of CI's run of 4bf75c7
+of the plan's section on stability and margin. The state column gives the figures of CI's run of 975eb1e
 (``.ci/run`` on a clean clone, every gain stage extracted, the bias cell on its schematic) unless it names
 another run.
 
@@ -357,7 +357,7 @@ another run.
        (``runs/bias_efficiency.txt``); the base trap of match_23 on 150 pH, which loses 3.9 % of the
        power at the output stage's base in place of 6.3 % (``runs/pae_slow_hot_traps.txt``).
      - Own row ``pae_model_slow_hot`` (at least 10.5 %).
-     - Met: 10.79 % on the model and 11.04 % on the transistors at slow_hot.
+     - Met: 10.84 % on the model and 11.04 % on the transistors at slow_hot.
    * - RV-19
      - minor
      - At saturation an output finger peaks at 12.8 mA at fast_cold, against the card's fitted 3 mA per

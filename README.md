@@ -27,7 +27,7 @@ at 1.4 to 1.7 V, so it must come from a source with at least 2.1 V of compliance
 
 Every row of the specification at every corner, with its netlist kind and the run that made it, is in the
 datasheet (`doc/datasheet.rst` and its generated tables). The figures below come from `signoff run
-signoff/vband_pa.toml`, run by `.ci/run` on a clean clone of revision 4bf75c7. The pre-driver, the driver and
+signoff/vband_pa.toml`, run by `.ci/run` on a clean clone of revision 975eb1e. The pre-driver, the driver and
 the output stage are simulated there from their extracted netlists (capacitance only), and the bias cell and
 the networks from their schematic and SPICE netlists. Psat and PAE are held on the transistors at tt and on
 the envelope model at every corner.
@@ -43,9 +43,9 @@ the envelope model at every corner.
 | Peak VCE of any HBT up to 6 dB compression, 60 GHz | at most 2.0 V | 1.74 V | 1.56 V | 1.62 V | 1.93 V |
 | Saturated output power, transistors | at least 5 dBm at tt | 9.6 dBm |  |  |  |
 | Peak PAE, transistors | at least 10 % at tt | 15.8 % |  |  |  |
-| Saturated output power, envelope model | at least 5 dBm | 9.8 dBm | 7.5 dBm | 8.5 dBm | 11.1 dBm |
-| Peak PAE, envelope model | at least 10 % | 16.2 % | 10.8 % | 14.5 % | 19.1 % |
-| Model gain and Psat against the transistors, tt | at most 1 dB each | 0.04 dB, 0.14 dB | | | |
+| Saturated output power, envelope model | at least 5 dBm | 9.8 dBm | 7.5 dBm | 8.6 dBm | 11.1 dBm |
+| Peak PAE, envelope model | at least 10 % | 16.4 % | 10.8 % | 14.5 % | 19.1 % |
+| Model gain and Psat against the transistors, tt | at most 1 dB each | 0.02 dB, 0.20 dB | | | |
 | Quiescent DC power, IREF charged at 3.3 V | at most 40 mW at tt | 22.3 mW |  |  |  |
 | Bias loop phase margin | at least 45 deg | 82 deg | 84 deg | 83 deg | 81 deg |
 
@@ -56,7 +56,7 @@ sigma over 20 samples, and the model's PAE at slow_hot 10.8 % against the own ro
 average emitter current at saturation is 5.4 mA at fast_cold, within the card's 6 mA a finger, while its peak
 over the cycle reaches 11.8 mA (the datasheet states both). The driver's and the pre-driver's own rows (at
 least 7 dB of power gain in place) are out of reach after three attempts each: 5.15 dB and 3.99 dB at slow_hot
-on their extracted cells. The CI run took 32 minutes on 8 cores, over the 30-minute aim
+on their extracted cells. The CI run took 28.9 minutes on 8 cores, inside the 30-minute aim
 (`runs/ci_timing.txt`).
 
 ## Sign-off
@@ -67,7 +67,7 @@ its own for what it judges. Rows not met yet stand in `signoff/pending` with the
 that list. The amplifier has no logic, so there is no logic testbench, no flow run and no logic fault. Its
 planted faults are two in circuits and one in the layout. The output-stage follower pull-down tied to VCC
 is caught by the quiescent power row, the output stage drawn with three fingers by the model's saturated
-power row (4.58 dBm at slow_hot against 5 dBm), and the shorted output ballast by LVS.
+power row (4.82 dBm at slow_hot against 5 dBm, CI's run of 975eb1e), and the shorted output ballast by LVS.
 
 ## Ports
 
