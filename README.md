@@ -56,8 +56,8 @@ sigma over 20 samples, and the model's PAE at slow_hot 10.8 % against the own ro
 average emitter current at saturation is 5.4 mA at fast_cold, within the card's 6 mA a finger, while its peak
 over the cycle reaches 11.8 mA (the datasheet states both). The driver's and the pre-driver's own rows (at
 least 7 dB of power gain in place) are out of reach after three attempts each: 5.15 dB and 3.99 dB at slow_hot
-on their extracted cells. The CI run took 28.9 minutes on 8 cores, inside the 30-minute aim
-(`runs/ci_timing.txt`).
+on their extracted cells. The CI run took 28.9 minutes on 8 cores, inside the 30-minute aim, and a second
+run of the same testbenches 30.5 minutes, over it (`runs/ci_timing.txt`).
 
 ## Sign-off
 
