@@ -150,8 +150,9 @@ compares model and transistors at 55 and 65 GHz with S21 applied ahead of the mo
 
 At fast_cold the driver's collector has a negative output resistance at 60 GHz, so no passive source behind
 match_23 presents the driver's output impedance to the output stage. The source then keeps 1 ohm with the
-driver's reactance, and section 3 is driven from 8.7-52.0j ohm in place of 1.4-53.6j ohm. The model
-testbench prints this in its log. The amplifier itself is stable there (mu where S21 is at least 0 dB is 1.23).
+driver's reactance, and section 3 is driven from 8.7-52.0j ohm in place of 1.4-53.6j ohm (model testbench at
+fast_cold on the extracted core, CI's run of 975eb1e), which the testbench prints in its log. The amplifier
+itself is stable there (mu where S21 is at least 0 dB is 1.23, sp testbench at fast_cold in the same run).
 
 Driven by the real driver, the output stage draws less current at the same input power than driven by a
 clean sine through a passive network (``runs/pae_model_2.txt``), and no passive source removes that
