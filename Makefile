@@ -7,7 +7,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/build/spiceinit
 export PDK := ihp-sg13g2
 
 .PHONY: all pydeps netlists typ loadpull test corners corner-records long-hold layout layout-png pex datasheet clean model model-band \
-	model-params
+	model-params low-power rf-enable
 
 all: netlists
 
@@ -131,6 +131,15 @@ long-hold: netlists layout pydeps
 	done; \
 	$(PYTHON) -m vband.long_hold --record $(RECORDS)/long_hold.txt \
 		--normal "$$normal" $(LONG_HOLD_OUT)_normal --long "$$long" $(LONG_HOLD_OUT)_long
+
+# the amplifier at half its reference current at every corner (sp, quiescent, 60 GHz drive); long, never in CI
+low-power: netlists layout pydeps
+	$(PYTHON) -m vband.low_power --out build/low_power --record $(RECORDS)/low_power.txt --jobs $(JOBS)
+
+# the reference stepped on and off under a 60 GHz drive at tt and fast_cold, each at the drive of its own
+# sweep's saturated power; about 25 CPU minutes a corner after its drive sweep; long, never in CI
+rf-enable: netlists layout pydeps
+	$(PYTHON) -m vband.rf_enable_run --out build/rf_enable --record $(RECORDS)/rf_enable.txt --plot doc/rf_enable.png
 
 # envelope model against the transistors at 55 and 65 GHz, typical; long, never in CI
 model-band: netlists layout model pydeps

@@ -119,6 +119,54 @@ Its phase margin is the row ``bias_loop``. A 120 kohm bleed from the 2 VBE node 
 when IREF is removed, and the bias rows count the 13 uA it takes from IREF. The bias cell is fed by the
 reference current and holds no self-biased loop, so it has no start-up row.
 
+Modes
+-----
+
+The amplifier is enabled and shut down by its reference current. It has no enable pin and no logic. The
+figures of this section come from CI's run of REV unless they name another run, with the three stages
+extracted and the bias cell on its schematic; the tables are in the Modes part of the generated tables.
+
+Shutdown. With IREF at zero and VCC held, the channel draws at most 0.016 uA (slow_cold) 5 us after IREF
+falls from nominal (row ``shutdown_current``, at most 1 uA at every corner; the shutdown testbench starts from
+the settled on state, never from an operating point at zero reference). The supply current stays under 1 uA
+from 0.65 to 0.85 us after the edge. The 120 kohm bleed on the 2 VBE node sets that time: without it the node
+drains only through the reference followers' base current, the collapse takes 3.5 to 4.8 us, and 0.8 uA is
+left at 5 us at slow_hot (``runs/shutdown_bleed.txt``). The bleed's 13 uA of IREF is counted in the bias rows
+and the quiescent power.
+
+Enable and disable. IREF steps from zero to nominal and back with 1 ns edges, without RF. Every stage's
+collector current comes within 2 % of its settled value (the operating point at nominal IREF) 37 to 59 ns
+after the rising edge, slow_cold the slowest (row ``enable_settle``, at most 100 ns), and falls under 3 % of it
+10 to 28 ns after the falling edge (row ``disable_fall``). The stages start about 10 ns after the edge, while
+IREF charges the 2 VBE node, and the output stage's current then overshoots its settled value by 11 % at tt
+and 25 % at fast_cold for a few nanoseconds (testbench figures).
+
+Stable on the way. mu where S21 is at least 0 dB stays at least 1.22 at fast_cold with IREF at 50, 125, 250
+and 625 uA, 10 to 125 % of nominal (row ``mu_active_bias``, at least 1).
+
+RF enable. ``make rf-enable`` steps IREF on and off under a 60 GHz drive at tt and fast_cold, each at the
+available power where its own drive sweep reaches Psat (-5.74 dBm at tt, -11.40 dBm at fast_cold, where tt's
+drive would be 5.7 dB more). Pout comes within 0.5 dB of its settled value 21.5 ns
+(tt) and 20.2 ns (fast_cold) after IREF steps on, against 100 ns; the settled Pout is within 0.02 dB of the
+drive sweep's Psat. The peak VCE of any HBT through the transient is 1.74 V at tt and 1.94 V at fast_cold,
+against 2.0 V, and the supply current overshoots by 2 % at most (``runs/rf_enable.txt``, plot below). With the
+drive still applied after IREF falls, the pre-driver keeps conducting on its own rectified base current
+(1.15 mA 50 ns after the edge at tt, still falling, and 0.02 mA at fast_cold), so the 1 uA shutdown holds without RF, as the shutdown row
+states it. This target takes 22 to 25 minutes of one core a corner for the RF run after its drive sweep, and CI does
+not run it.
+
+Low power. With IREF at 0.25 mA, half of nominal, the quiescent power at tt falls from 22.3 to 14.4 mW, S21
+from 20.6 to 16.9 dB least in the band, and Psat and peak PAE at 60 GHz stay at 9.9 dBm and 15.9 % on the
+transistors. At slow_hot S21 falls to 10.2 dB, under the specification's 12 dB, which holds at nominal IREF
+only; mu where S21 is at least 0 dB stays at least 1.22 at every corner (``make low-power``,
+``runs/low_power.txt``). The mode has no row of its own.
+
+.. figure:: rf_enable.png
+
+   Pout at 60 GHz and each stage's collector current, both in 0.5 ns windows, while IREF steps on at 2 ns and
+   off at 122 ns under each corner's saturation drive (``make rf-enable``, tt and fast_cold, three stages
+   extracted, bias cell on its schematic; ``runs/rf_enable.txt``).
+
 Envelope model
 --------------
 

@@ -380,3 +380,53 @@ another run.
      - The margin judged where S21 is at least 0 dB; the locked row keeps 0.1 to 120 GHz.
      - RV-15's rows.
      - Met with RV-15.
+
+Review of the modes
+-------------------
+
+RV-25 to RV-27 come from the review of the plan's section on modes. The state column gives the figures of
+CI's run of REV (``.ci/run`` on a clean clone, every gain stage extracted, the bias cell on its schematic)
+unless it names another run. RV-22 to RV-24 belong to the second channel, which is not built yet, and have no
+state here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 24 24 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - RV-25
+     - serious
+     - A 60 GHz enable and disable of 210 to 250 ns costs 1800 to 2100 CPU s a corner, and CI would reach
+       36 to 40 minutes.
+     - In CI: the shutdown and enable testbenches without RF (about 4 s a corner) and the sp testbench over
+       the reference current. The RF enable is a make target, never in CI.
+     - CI timing record (``runs/ci_timing.txt``); ``make rf-enable`` (``runs/rf_enable.txt``).
+     - Done: CI took TIME; the RF enable of 172 ns took 1303 s at tt and 1483 s at fast_cold, each on one
+       thread with up to five other runs on the machine (its rusage files in ``build/rf_enable``).
+   * - RV-26
+     - minor
+     - With IREF at zero the 2 VBE node drains through the reference followers' base current, so the supply
+       current stays above 1 uA for microseconds and a read at 100 ns sees milliamperes.
+     - The shutdown current read at 5 us after the edge, from the settled on state, with its collapse time
+       printed; the disable judged on the stage currents; the 120 kohm bleed on the 2 VBE node, counted in
+       the bias rows and the quiescent power.
+     - Own rows ``shutdown_current`` (at most 1 uA), ``enable_settle`` and ``disable_fall`` (at most 100 ns
+       each) at every corner; the planted fault with the bleed tied to VCC, caught by ``shutdown_current``.
+     - Met: 0.016 uA at slow_cold, the most, under 1 uA from 0.65 to 0.85 us after the edge (3.5 to 4.8 us
+       without the bleed, ``runs/shutdown_bleed.txt``); enable 59.1 ns at slow_cold, disable 27.6 ns at
+       slow_hot.
+   * - RV-27
+     - minor
+     - Driven at tt's saturation drive, fast_cold sits near 13 dB of compression during the RF enable,
+       where no peak-VCE row is judged.
+     - Each corner driven at the available power where its own drive sweep gives Psat; each stage's peak
+       VCE through the transient printed.
+     - ``make rf-enable`` at tt and fast_cold, with the rows ``rf_enable_pout_settle`` (at most 100 ns)
+       and ``rf_enable_vce`` (at most 2.0 V) of its own configuration.
+     - Met: -5.74 and -11.40 dBm available; Pout within 0.5 dB in 21.5 and 20.2 ns; peak VCE 1.74 and
+       1.94 V (``runs/rf_enable.txt``).

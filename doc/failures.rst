@@ -498,3 +498,22 @@ Fix: every corner file carries the available power of the first step (pavs_first
 drives the model, and the AM-AM law takes a second gain step, fitted from a fall and a rise at each pair of
 drive levels wherever one step leaves more than 0.02 dB rms. Refitted from that run's sweeps, the four files
 come within 0.016 to 0.065 dB, and every section fits within 0.11 dB rms.
+
+Shutdown bench stopped before its first point
+---------------------------------------------
+Symptom: the first run of the shutdown testbench stopped with "TSTOP is invalid, must be greater than
+zero" and wrote no raw file (tt).
+Cause: the deck's tran line in the control section held a brace expression, ``{toff+5.02u}``, which ngspice
+evaluates only on netlist lines.
+Fix: the stop time is a ``.csparam`` of the netlist and the control section reads it as ``$&tstop``, as the
+drive testbench does.
+
+RF enable post read a rising Pout as settled
+--------------------------------------------
+Symptom: on a test case whose Pout rises with a 20 ns time constant, so that it is within 0.5 dB only
+58 ns after the rising edge and after the falling edge at 50 ns, the post printed a settling time and
+exited 0 (tests/test_rf_enable.py).
+Cause: the settled value is the mean over the last 5 ns before the falling edge, which moved with the
+rising Pout, and the post only asked that the last point outside 0.5 dB lie before that window.
+Fix: Pout may move at most 0.1 dB about that mean inside the window, or the post fails with "never
+settled".

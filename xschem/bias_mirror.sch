@@ -161,7 +161,7 @@ T {C2VBE: 2.4 pF, the dominant pole of the reference loop (at least 0.5 pF neede
 C {sg13g2_pr/rhigh.sym} 5300 200 0 0 {name=RBLEED w=0.5e-6 l=3.7e-05 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5300 170 0 0 {name=lrbleedp lab=IREF}
 C {lab_pin.sym} 5300 230 0 0 {name=lrbleedm lab=VSS}
-T {RBLEED: rhigh 0.5 x 37 um, 120 k, a discharge path for the 2 VBE node. It takes 13 uA of IREF at 27 C, which the bias rows count. With IREF at zero the supply current falls under 1 uA within 0.83 us, against 3.9 us without it, as the reference followers' base current alone drains the node} 5340 260 0 0 0.2 0.2 {}
+T {RBLEED: rhigh 0.5 x 37 um, 120 k, a discharge path for the 2 VBE node. It takes 13 uA of IREF at 27 C, which the bias rows count. After IREF falls to zero the supply current stays under 1 uA from 0.64 to 0.85 us on (shutdown bench, four corners), against 3.5 to 4.8 us without it, when the reference followers' base current alone drains the node (0.8 uA left at 5 us at slow_hot)} 5340 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 6400 0 0 0 {name=QF1_1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 6420 -30 0 0 {name=lqf1_1c lab=follower_supply}
 C {lab_pin.sym} 6380 0 0 0 {name=lqf1_1b lab=IREF}

@@ -59,15 +59,31 @@ least 7 dB of power gain in place) are out of reach after three attempts each: 5
 on their extracted cells. The CI run took 28.9 minutes on 8 cores, inside the 30-minute aim, and a second
 run of the same testbenches 30.5 minutes, over it (`runs/ci_timing.txt`).
 
+## Modes
+
+The reference current is the amplifier's only control (CI's run of REV unless a make target is named):
+
+- Shutdown: IREF at zero with VCC held. The channel draws at most 0.016 uA 5 us after IREF falls (own row,
+  at most 1 uA at every corner), and under 1 uA from 0.65 to 0.85 us on.
+- Enable and disable: IREF stepped with 1 ns edges, no RF. Every stage's current is within 2 % of its settled
+  value 37 to 59 ns after the rising edge and under 3 % of it 10 to 28 ns after the falling edge (own rows, at
+  most 100 ns each), and mu where S21 is at least 0 dB stays at least 1.22 at fast_cold with IREF from 10 to
+  125 % of nominal.
+- RF enable (`make rf-enable`, tt and fast_cold at their own saturation drive): Pout within 0.5 dB 21.5 and
+  20.2 ns after IREF steps on, peak VCE 1.74 and 1.94 V through the transient.
+- Low power (`make low-power`): IREF at 0.25 mA, 14.4 mW quiescent, 16.9 dB of S21 and 9.9 dBm of Psat at tt;
+  S21 at slow_hot is 10.2 dB, so the specification's rows hold at nominal IREF only.
+
 ## Sign-off
 
 `signoff` is a tool the project needs. It is the sign-off, and only a last line of SIGNOFF PASS is signed
 off. The project's testbenches, circuits and scripts are judged by it, and the project writes no check of
 its own for what it judges. Rows not met yet stand in `signoff/pending` with their reasons, and CI prints
 that list. The amplifier has no logic, so there is no logic testbench, no flow run and no logic fault. Its
-planted faults are two in circuits and one in the layout. The output-stage follower pull-down tied to VCC
-is caught by the quiescent power row, the output stage drawn with three fingers by the model's saturated
-power row (4.82 dBm at slow_hot against 5 dBm, CI's run of 975eb1e), and the shorted output ballast by LVS.
+planted faults are three in circuits and one in the layout. The output-stage follower pull-down tied to VCC
+is caught by the quiescent power row, the 2 VBE node's bleed tied to VCC by the shutdown current row, the
+output stage drawn with three fingers by the model's saturated power row (4.82 dBm at slow_hot against 5 dBm,
+CI's run of 975eb1e), and the shorted output ballast by LVS.
 
 ## Ports
 
@@ -76,7 +92,7 @@ power row (4.82 dBm at slow_hot against 5 dBm, CI's run of 975eb1e), and the sho
 | RFIN | 50 ohm input, AC coupled |
 | RFOUT | 50 ohm output, DC grounded through the output network's shunt inductor |
 | VCC | 1.2 V supply |
-| IREF | 0.5 mA reference current into the bias cell, 2.1 V of compliance |
+| IREF | 0.5 mA reference current into the bias cell, 2.1 V of compliance; zero shuts the amplifier down, 0.25 mA is the low-power mode |
 | VSS | ground |
 
 ## Use
@@ -94,6 +110,8 @@ power row (4.82 dBm at slow_hot against 5 dBm, CI's run of 975eb1e), and the sho
 | `make model-band` | the model against the transistors at 55 and 65 GHz at tt, into `runs/model_band.txt` |
 | `make model-params` | copies the envelope model's four corner files (`vband_pa_env_CORNER.inc`) of the last sign-off run into `model/`, after checking each with `model/example.sp` |
 | `make datasheet` | the datasheet's tables and plots from the runs that CI and `make corners` leave in `build/` |
+| `make low-power` | sp, quiescent and the 60 GHz drive sweep with IREF at 0.25 mA at the four corners, into `runs/low_power.txt` |
+| `make rf-enable` | IREF stepped on and off under a 60 GHz drive at tt and fast_cold, each at its own drive sweep's saturation drive, into `runs/rf_enable.txt` and `doc/rf_enable.png` |
 | `make long-hold` | the drive sweep at tt with the deck's hold and with five times it, and their difference in Pout and peak PAE, into `runs/long_hold.txt` |
 
 The Python packages (numpy, scipy, scikit-rf and matplotlib, and pytest for the tests) are declared in
