@@ -517,3 +517,13 @@ Cause: the settled value is the mean over the last 5 ns before the falling edge,
 rising Pout, and the post only asked that the last point outside 0.5 dB lie before that window.
 Fix: Pout may move at most 0.1 dB about that mean inside the window, or the post fails with "never
 settled".
+
+The envelope model's fault slowed by a third fault beside it
+------------------------------------------------------------
+Symptom: in CI's run of 534cef8 the faults check of vband_pa.toml took 879 s against 535 to 553 s before, and
+the whole run 2254 s, over the 30-minute aim.
+Cause: the shutdown fault joined the two faults of that configuration, and each of the three faults was
+given two of the eight cores. The model's four corner runs under the three-finger fault then went two at a
+time, while the shutdown and quiescent faults ended in 8 s and left their cores idle.
+Fix: the modes' testbenches, rows and fault have a configuration of their own, signoff/vband_pa_modes.toml,
+with the specification's corners and the same extracted stages; run alone it takes about 10 s.

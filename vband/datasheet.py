@@ -47,11 +47,23 @@ BENCH_FIGURES = [
     ("bias_loop", "run.log", "f_unity_ghz", "bias loop unity-gain frequency", "GHz"),
     ("coldend", "run.log", "zvcc_peak_ohm", "VCC node impedance, peak", "ohm"),
     ("coldend", "run.log", "f_vcc_peak_hz", "frequency of the VCC peak", "Hz"),
-    ("shutdown", "post.log", "t_collapse_us", "supply current under 1 uA for good, after IREF falls", "us"),
-    ("enable", "post.log", "overshoot_pre_pct", "pre-driver current overshoot, IREF on", "%"),
-    ("enable", "post.log", "overshoot_drv_pct", "driver current overshoot, IREF on", "%"),
-    ("enable", "post.log", "overshoot_out_pct", "output stage current overshoot, IREF on", "%"),
-    ("enable", "post.log", "supply_overshoot_pct", "supply current overshoot, IREF on", "%"),
+]
+# the modes' own configuration and the figures of its testbenches beside its rows
+MODES = "vband_pa_modes"
+MODE_FIGURES = [
+    ("shutdown", "i_on_ma", "supply current before IREF falls", "mA"),
+    ("shutdown", "t_collapse_us", "supply current under 1 uA for good, after IREF falls", "us"),
+    ("shutdown", "v_iref_off_mv", "2 VBE node 5 us after IREF falls", "mV"),
+    ("enable", "t_on_pre_ns", "pre-driver current within 2 %, after IREF on", "ns"),
+    ("enable", "t_on_drv_ns", "driver current within 2 %, after IREF on", "ns"),
+    ("enable", "t_on_out_ns", "output stage current within 2 %, after IREF on", "ns"),
+    ("enable", "overshoot_pre_pct", "pre-driver current overshoot, IREF on", "%"),
+    ("enable", "overshoot_drv_pct", "driver current overshoot, IREF on", "%"),
+    ("enable", "overshoot_out_pct", "output stage current overshoot, IREF on", "%"),
+    ("enable", "supply_overshoot_pct", "supply current overshoot, IREF on", "%"),
+    ("enable", "t_off_pre_ns", "pre-driver current under 3 %, after IREF off", "ns"),
+    ("enable", "t_off_drv_ns", "driver current under 3 %, after IREF off", "ns"),
+    ("enable", "t_off_out_ns", "output stage current under 3 %, after IREF off", "ns"),
 ]
 # figures at typical for the summary, from a row (values.csv) or a testbench log
 TYPICAL = "tt"
@@ -186,6 +198,14 @@ class Inputs:
                 self.crossing_configs[run.config] = read_config(run.config)
         self.loadpull_record = self.runs / "loadpull_choice.txt"
         self.loadpull = read_loadpull(self.loadpull_record)
+        if MODES not in self.names:
+            raise RecordError(f"{self.signoff / MODES}.toml not found")
+        self.mode_figures = {}
+        for bench, _, _, _ in MODE_FIGURES:
+            for corner in bench_corners(self.configs[MODES], bench):
+                if (bench, corner) not in self.mode_figures:
+                    self.mode_figures[(bench, corner)] = read_figures(
+                        self.build / MODES / "spec" / bench / corner / "post.log")
         self.mode_records = {name: self.runs / f"{name}.txt" for name in ("low_power", "rf_enable")}
         self.modes = {name: read_mode_record(path) for name, path in self.mode_records.items()}
 
@@ -582,9 +602,25 @@ def tables(sheet, figures):
     body += sheet.bench_table()
 
     body += heading("Modes")
-    body += ["Shutdown, enable and stability over the reference current are held by the rows above, from "
-             f"the runs of {sheet.ci(TOP)}. The low-power mode and the RF enable come from make targets that CI "
-             "never runs; each table is copied from its record, which names every command and netlist.", ""]
+    body += ["Shutdown, enable and stability over the reference current are held by the project rows above, "
+             f"in the configuration {MODES}. Its testbenches print these figures beside the rows' own, from the "
+             f"runs of {sheet.ci(MODES)} on the {sheet.kind(sheet.core)}.", ""]
+    header = ["Figure", "Testbench", "Unit"] + [escape(corner) for corner in inputs.corners]
+    rows = []
+    for bench, figure, words, unit in MODE_FIGURES:
+        cells = [escape(words), literal(bench), unit]
+        for corner in inputs.corners:
+            found = inputs.mode_figures.get((bench, corner))
+            if found is None:
+                cells.append("")
+            elif figure in found:
+                cells.append(fmt(found[figure]))
+            else:
+                raise RecordError(f"{MODES} {bench} run at {corner}: no figure {figure} in post.log")
+        rows.append(cells)
+    body += list_table(header, rows)
+    body += ["The low-power mode and the RF enable come from make targets that CI never runs; each table is "
+             "copied from its record, which names every command and netlist.", ""]
     for name in ("low_power", "rf_enable"):
         record = inputs.modes[name]
         table = record["table"]

@@ -81,7 +81,8 @@ off. The project's testbenches, circuits and scripts are judged by it, and the p
 its own for what it judges. Rows not met yet stand in `signoff/pending` with their reasons, and CI prints
 that list. The amplifier has no logic, so there is no logic testbench, no flow run and no logic fault. Its
 planted faults are three in circuits and one in the layout. The output-stage follower pull-down tied to VCC
-is caught by the quiescent power row, the 2 VBE node's bleed tied to VCC by the shutdown current row, the
+is caught by the quiescent power row, the 2 VBE node's bleed tied to VCC by the shutdown current row (in
+`signoff/vband_pa_modes.toml`, the modes' own configuration), the
 output stage drawn with three fingers by the model's saturated power row (4.82 dBm at slow_hot against 5 dBm,
 CI's run of 975eb1e), and the shorted output ballast by LVS.
 
