@@ -58,9 +58,16 @@ loadpull: netlists pydeps
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# signoff runs as many testbench runs at once as it is given cores, but a model run keeps up to four ngspice
+# processes busy and a drive run one: with one run a core, the two band-edge drive runs waited 745 s for a
+# place behind the four model and four drive runs, and ran on to 1307 s, the last 470 s alone with six cores
+# idle (CI's run of d7b018f). A quarter more runs than cores starts them with the rest; every ngspice run
+# keeps one thread.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 5 / 4 )))
+
 test: netlists layout pydeps
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # every bench at the corners, and the short benches and drive at the crossings; long, never in CI
 # each corner and bench is its own make target, JOBS of them at once and the long drive runs first,
