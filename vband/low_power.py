@@ -7,11 +7,12 @@ specification's rows hold at the nominal reference only; none is judged here.
 """
 import argparse
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from vband.signoff_sim import SimError, sim
 
 CONFIG = "signoff/vband_pa.toml"
 LIMITS = "signoff/vband_pa.limits.toml"
@@ -60,27 +61,8 @@ def figures(folder):
 
 
 def simulate(corner, label, benches, extra, out):
-    folder = out / f"{corner}_{label}"
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0", "-j", "1",
-               "--at", f"iref={IREF}", *extra, "--out", str(folder)]
-    log = Path(f"{folder}.log")
-    with open(log, "w") as handle:
-        code = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    kind = re.search(r"^Not a sign-off\. (.*); runs in ", text, re.MULTILINE)
-    # signoff sim exits 1 where a row misses, as the specification's rows at nominal do at half the
-    # reference; a run that gave no value is a failure
-    broken = [line for line in text.splitlines() if "gave no value" in line or "exited with" in line]
-    if code not in (0, 1) or kind is None or broken:
-        raise LowPowerError(f"{' '.join(command)} failed with exit {code}: "
-                            f"{(broken or text.strip().splitlines())[-1:]}")
-    values = {}
-    for bench in benches:
-        runs = sorted((folder / "spec" / bench).glob("*/"))
-        if len(runs) != 1:
-            raise LowPowerError(f"{folder}: {len(runs)} run folders of {bench}, one expected")
-        values[bench] = figures(runs[0])
-    return " ".join(command), kind.group(1), values
+    run = sim(CONFIG, benches, corner, ("--at", f"iref={IREF}", *extra), out / f"{corner}_{label}")
+    return run.command, run.kind, {bench: figures(folder) for bench, folder in run.runs.items()}
 
 
 def main():
@@ -98,7 +80,7 @@ def main():
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             futures = {job[:2]: pool.submit(simulate, *job, arguments.out) for job in jobs}
             results = {key: future.result() for key, future in futures.items()}
-    except (LowPowerError, OSError) as error:
+    except (LowPowerError, SimError, OSError) as error:
         sys.exit(f"low-power: {error}")
 
     table = {}

@@ -10,7 +10,6 @@ collector current against time.
 import argparse
 import csv
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,6 +19,7 @@ from matplotlib.figure import Figure
 
 from vband.plots import COLOURS, DPI, save
 from vband.records import RecordError
+from vband.signoff_sim import SimError, sim
 
 MAIN = "signoff/vband_pa.toml"
 CONFIG = "signoff/rf_enable/vband_pa_rf_enable.toml"
@@ -31,27 +31,6 @@ STAGES = (("pre", "pre-driver"), ("drv", "driver"), ("out", "output stage"))
 
 class RunError(Exception):
     pass
-
-
-def sim(config, bench, corner, extra, folder):
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
-               "--at", f"fdrive={FDRIVE}", *extra, "--out", str(folder)]
-    log = Path(f"{folder}.log")
-    with open(log, "w") as handle:
-        code = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    kind = re.search(r"^Not a sign-off\. (.*); runs in ", text, re.MULTILINE)
-    # signoff sim exits 1 where a row misses (a stretch row too), and the record prints every verdict;
-    # a run that gave no value is a failure
-    broken = [line for line in text.splitlines() if "gave no value" in line or "exited with" in line]
-    if code not in (0, 1) or kind is None or broken:
-        raise RunError(f"{' '.join(command)} failed with exit {code}: "
-                       f"{(broken or text.strip().splitlines())[-1:]}")
-    runs = sorted((folder / "spec" / bench).glob("*/"))
-    if len(runs) != 1:
-        raise RunError(f"{folder}: {len(runs)} run folders of {bench}, one expected")
-    rows = [line for line in text.splitlines() if line.startswith("row ")]
-    return " ".join(command), kind.group(1), runs[0], rows
 
 
 def saturation(run):
@@ -67,10 +46,11 @@ def saturation(run):
 
 
 def corner_run(corner, out):
-    drive_command, drive_kind, drive_run, _ = sim(MAIN, "drive", corner, (), out / f"{corner}_drive")
-    pavs, psat = saturation(drive_run)
-    command, kind, run, rows = sim(CONFIG, "rf_enable", corner, ("--at", f"pavs_dbm={pavs:.4f}"),
-                                   out / f"{corner}_rf")
+    at = ("--at", f"fdrive={FDRIVE}")
+    drive = sim(MAIN, ["drive"], corner, at, out / f"{corner}_drive")
+    pavs, psat = saturation(drive.runs["drive"])
+    enable = sim(CONFIG, ["rf_enable"], corner, (*at, "--at", f"pavs_dbm={pavs:.4f}"), out / f"{corner}_rf")
+    run = enable.runs["rf_enable"]
     values = {}
     for line in (run / "post.log").read_text(errors="replace").splitlines():
         match = FIGURE.match(line.strip())
@@ -83,8 +63,8 @@ def corner_run(corner, out):
         curves = np.genfromtxt(envelope, delimiter=",", names=True)
     except OSError as error:
         raise RunError(f"{envelope}: {error}") from None
-    return {"drive": (drive_command, drive_kind), "pavs_dbm": pavs, "psat_dbm": psat,
-            "run": (command, kind), "values": values, "rows": rows, "curves": curves}
+    return {"drive": (drive.command, drive.kind), "pavs_dbm": pavs, "psat_dbm": psat,
+            "run": (enable.command, enable.kind), "values": values, "rows": enable.rows, "curves": curves}
 
 
 def plot(results, path):
@@ -120,7 +100,7 @@ def main():
             futures = {corner: pool.submit(corner_run, corner, arguments.out) for corner in CORNERS}
             results = {corner: future.result() for corner, future in futures.items()}
         plot(results, arguments.plot)
-    except (RunError, RecordError, OSError) as error:
+    except (RunError, SimError, RecordError, OSError) as error:
         sys.exit(f"rf-enable: {error}")
 
     lines = ["RF enable: the reference current stepped on and off with 1 ns edges under a 60 GHz drive",
