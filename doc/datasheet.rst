@@ -80,8 +80,9 @@ Results
 Every figure below is generated from the sign-off runs by ``make datasheet``, and each names its run and
 its netlist kind. Psat and PAE are held on the transistors at typical and on the envelope model at every
 corner. The rows that CI holds are run at the four corners of the specification. The crossings come from
-``make corners`` and are never run by CI. The tables were generated in a clean clone of revision 975eb1e,
-after its ``.ci/run``. ``make corners JOBS=6`` ran in a clean clone of dc5fb6a, which has the same circuits
+``make corners`` and are never run by CI. The tables were generated in a clean clone of revision db490e2,
+after its ``.ci/run``, whose figures on the rows held before equal those of 975eb1e, the revision that the
+figures in the text below name; the circuits are the same. ``make corners JOBS=6`` ran in a clean clone of dc5fb6a, which has the same circuits
 and testbenches, and its model testbench at tt was run again on 975eb1e, whose model law differs. ``make corners`` runs the model testbench at tt
 only, since signoff sim holds its tt-only rows at whatever corner it is given; CI's run gives the model at
 every corner.
@@ -123,7 +124,7 @@ Modes
 -----
 
 The amplifier is enabled and shut down by its reference current. It has no enable pin and no logic. The
-figures of this section come from CI's run of REV unless they name another run, with the three stages
+figures of this section come from CI's run of db490e2 unless they name another run, with the three stages
 extracted and the bias cell on its schematic; the tables are in the Modes part of the generated tables.
 
 Shutdown. With IREF at zero and VCC held, the channel draws at most 0.016 uA (slow_cold) 5 us after IREF
@@ -144,7 +145,8 @@ and 25 % at fast_cold for a few nanoseconds (testbench figures).
 Stable on the way. mu where S21 is at least 0 dB stays at least 1.22 at fast_cold with IREF at 50, 125, 250
 and 625 uA, 10 to 125 % of nominal (row ``mu_active_bias``, at least 1).
 
-RF enable. ``make rf-enable`` steps IREF on and off under a 60 GHz drive at tt and fast_cold, each at the
+RF enable. ``make rf-enable`` (run in the working tree that became 534cef8, with the circuits and testbenches
+of db490e2) steps IREF on and off under a 60 GHz drive at tt and fast_cold, each at the
 available power where its own drive sweep reaches Psat (-5.74 dBm at tt, -11.40 dBm at fast_cold, where tt's
 drive would be 5.7 dB more). Pout comes within 0.5 dB of its settled value 21.5 ns
 (tt) and 20.2 ns (fast_cold) after IREF steps on, against 100 ns; the settled Pout is within 0.02 dB of the
@@ -158,8 +160,8 @@ not run it.
 Low power. With IREF at 0.25 mA, half of nominal, the quiescent power at tt falls from 22.3 to 14.4 mW, S21
 from 20.6 to 16.9 dB least in the band, and Psat and peak PAE at 60 GHz stay at 9.9 dBm and 15.9 % on the
 transistors. At slow_hot S21 falls to 10.2 dB, under the specification's 12 dB, which holds at nominal IREF
-only; mu where S21 is at least 0 dB stays at least 1.22 at every corner (``make low-power``,
-``runs/low_power.txt``). The mode has no row of its own.
+only; mu where S21 is at least 0 dB stays at least 1.22 at every corner (``make low-power`` in the same working
+tree, ``runs/low_power.txt``). The mode has no row of its own.
 
 .. figure:: rf_enable.png
 

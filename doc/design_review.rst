@@ -385,7 +385,7 @@ Review of the modes
 -------------------
 
 RV-25 to RV-27 come from the review of the plan's section on modes. The state column gives the figures of
-CI's run of REV (``.ci/run`` on a clean clone, every gain stage extracted, the bias cell on its schematic)
+CI's run of db490e2 (``.ci/run`` on a clean clone, every gain stage extracted, the bias cell on its schematic)
 unless it names another run. RV-22 to RV-24 belong to the second channel, which is not built yet, and have no
 state here.
 
@@ -406,7 +406,7 @@ state here.
      - In CI: the shutdown and enable testbenches without RF (about 4 s a corner) and the sp testbench over
        the reference current. The RF enable is a make target, never in CI.
      - CI timing record (``runs/ci_timing.txt``); ``make rf-enable`` (``runs/rf_enable.txt``).
-     - Done: CI took TIME; the RF enable of 172 ns took 1303 s at tt and 1483 s at fast_cold, each on one
+     - Done: CI took 27.8 minutes on db490e2; the RF enable of 172 ns took 1303 s at tt and 1483 s at fast_cold, each on one
        thread with up to five other runs on the machine (its rusage files in ``build/rf_enable``).
    * - RV-26
      - minor

@@ -527,3 +527,13 @@ given two of the eight cores. The model's four corner runs under the three-finge
 time, while the shutdown and quiescent faults ended in 8 s and left their cores idle.
 Fix: the modes' testbenches, rows and fault have a configuration of their own, signoff/vband_pa_modes.toml,
 with the specification's corners and the same extracted stages; run alone it takes about 10 s.
+
+CI over its 30 minutes with cores idle
+--------------------------------------
+Symptom: CI's run of d7b018f took 32.0 minutes (spec check 1309 s), while the same testbenches had taken 28.9
+minutes on 975eb1e; its drive runs each took about 15 % longer than then.
+Cause: signoff ran one testbench run a core. The four model runs, each keeping up to four ngspice processes
+busy, and the four drive runs held all eight places from the start, so the two band-edge drive runs waited
+745 s for a place and ran on to 1307 s, the last 470 s alone with six cores idle.
+Fix: make test gives signoff run a quarter more runs than cores (-j 10 on 8), which starts the band-edge runs
+131 s in; the spec check took 1026 s and the whole run 27.8 minutes (CI's run of db490e2).

@@ -27,7 +27,8 @@ at 1.4 to 1.7 V, so it must come from a source with at least 2.1 V of compliance
 
 Every row of the specification at every corner, with its netlist kind and the run that made it, is in the
 datasheet (`doc/datasheet.rst` and its generated tables). The figures below come from `signoff run
-signoff/vband_pa.toml`, run by `.ci/run` on a clean clone of revision 975eb1e. The pre-driver, the driver and
+signoff/vband_pa.toml`, run by `.ci/run` on a clean clone of revision db490e2 (every figure equal to that of 975eb1e, whose
+circuits it keeps). The pre-driver, the driver and
 the output stage are simulated there from their extracted netlists (capacitance only), and the bias cell and
 the networks from their schematic and SPICE netlists. Psat and PAE are held on the transistors at tt and on
 the envelope model at every corner.
@@ -56,12 +57,13 @@ sigma over 20 samples, and the model's PAE at slow_hot 10.8 % against the own ro
 average emitter current at saturation is 5.4 mA at fast_cold, within the card's 6 mA a finger, while its peak
 over the cycle reaches 11.8 mA (the datasheet states both). The driver's and the pre-driver's own rows (at
 least 7 dB of power gain in place) are out of reach after three attempts each: 5.15 dB and 3.99 dB at slow_hot
-on their extracted cells. The CI run took 28.9 minutes on 8 cores, inside the 30-minute aim, and a second
-run of the same testbenches 30.5 minutes, over it (`runs/ci_timing.txt`).
+on their extracted cells. The CI run of db490e2 took 27.8 minutes on 8 cores, inside the 30-minute aim, with
+signoff running a quarter more testbench runs than cores; with one run a core the same testbenches took
+32.0 minutes that day (`runs/ci_timing.txt`).
 
 ## Modes
 
-The reference current is the amplifier's only control (CI's run of REV unless a make target is named):
+The reference current is the amplifier's only control (CI's run of db490e2 unless a make target is named):
 
 - Shutdown: IREF at zero with VCC held. The channel draws at most 0.016 uA 5 us after IREF falls (own row,
   at most 1 uA at every corner), and under 1 uA from 0.65 to 0.85 us on.
@@ -81,10 +83,10 @@ off. The project's testbenches, circuits and scripts are judged by it, and the p
 its own for what it judges. Rows not met yet stand in `signoff/pending` with their reasons, and CI prints
 that list. The amplifier has no logic, so there is no logic testbench, no flow run and no logic fault. Its
 planted faults are three in circuits and one in the layout. The output-stage follower pull-down tied to VCC
-is caught by the quiescent power row, the 2 VBE node's bleed tied to VCC by the shutdown current row (in
-`signoff/vband_pa_modes.toml`, the modes' own configuration), the
-output stage drawn with three fingers by the model's saturated power row (4.82 dBm at slow_hot against 5 dBm,
-CI's run of 975eb1e), and the shorted output ballast by LVS.
+is caught by the quiescent power row, the 2 VBE node's bleed tied to VCC by the shutdown current row (402 uA
+at fast_cold, in `signoff/vband_pa_modes.toml`, the modes' own configuration), the output stage drawn with
+three fingers by the model's saturated power row (4.82 dBm at slow_hot against 5 dBm; both in CI's run of
+db490e2), and the shorted output ballast by LVS.
 
 ## Ports
 
@@ -102,7 +104,7 @@ CI's run of 975eb1e), and the shorted output ballast by LVS.
 |---|---|
 | `make typ` | builds the netlists from xschem and runs the sp and drive testbenches at tt in ngspice on the schematic, printing S21 over the band and the drive sweep's figures |
 | `make pydeps` | installs the Python packages of `pyproject.toml` that are missing |
-| `make test` | the test command: pytest on the Python product code, then `signoff run` on each configuration in `signoff/` |
+| `make test` | the test command: pytest on the Python product code, then `signoff run` on each configuration in `signoff/`, with a quarter more testbench runs than cores |
 | `make loadpull FINGERS=6` | load-pull of the output stage at 60 GHz over a Smith-chart grid at tt, slow_hot and fast_cold |
 | `make layout` | draws the pre-driver, driver and output stage with Magic into `build/layout/`; `make layout-png` redraws `doc/*_layout.png` |
 | `make pex` | extracts the drawn cells to `build/extracted/` through `signoff extract` |
