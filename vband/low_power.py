@@ -6,18 +6,16 @@ figures the datasheet states for the mode: S21, S11, S22, mu, quiescent power, P
 specification's rows hold at the nominal reference only; none is judged here.
 """
 import argparse
-import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from vband.records import RecordError, read_config, read_figures
 from vband.signoff_sim import SimError, sim
 
 CONFIG = "signoff/vband_pa.toml"
 LIMITS = "signoff/vband_pa.limits.toml"
 IREF = "0.25m"
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) *= *([-+0-9.eE]+)(\s.*)?$")
 # one run a bench: the emitter returns at their estimate and the drive at 60 GHz, where rows of the
 # configuration would add other values of kreturn and fdrive
 RUNS = (("sp", ("sp",), ("--at", "kreturn=1")), ("quiescent", ("quiescent",), ()),
@@ -41,22 +39,18 @@ class LowPowerError(Exception):
 
 
 def corners(path=LIMITS):
-    with open(path, "rb") as handle:
-        names = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    names = [corner["name"] for corner in read_config(path)["corner"]]
     if not names:
         raise LowPowerError(f"{path}: no corners")
     return names
 
 
 def figures(folder):
+    # the deck's own figures and its post script's, where it has one
     found = {}
     for name in ("run.log", "post.log"):
-        path = folder / name
-        if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line.strip())
-                if match:
-                    found[match.group(1)] = float(match.group(2))
+        if (folder / name).is_file():
+            found.update(read_figures(folder / name))
     return found
 
 
@@ -80,7 +74,7 @@ def main():
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             futures = {job[:2]: pool.submit(simulate, *job, arguments.out) for job in jobs}
             results = {key: future.result() for key, future in futures.items()}
-    except (LowPowerError, SimError, OSError) as error:
+    except (LowPowerError, SimError, RecordError, OSError) as error:
         sys.exit(f"low-power: {error}")
 
     table = {}

@@ -9,7 +9,6 @@ collector current against time.
 """
 import argparse
 import csv
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,15 +16,14 @@ from pathlib import Path
 import numpy as np
 from matplotlib.figure import Figure
 
-from vband.plots import COLOURS, DPI, save
-from vband.records import RecordError
+from vband.plots import COLOURS, save
+from vband.records import RecordError, read_figures
 from vband.signoff_sim import SimError, sim
 
 MAIN = "signoff/vband_pa.toml"
 CONFIG = "signoff/rf_enable/vband_pa_rf_enable.toml"
 CORNERS = ("tt", "fast_cold")
 FDRIVE = "60g"
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) *= *([-+0-9.eE]+)\s*$")
 STAGES = (("pre", "pre-driver"), ("drv", "driver"), ("out", "output stage"))
 
 
@@ -51,11 +49,7 @@ def corner_run(corner, out):
     pavs, psat = saturation(drive.runs["drive"])
     enable = sim(CONFIG, ["rf_enable"], corner, (*at, "--at", f"pavs_dbm={pavs:.4f}"), out / f"{corner}_rf")
     run = enable.runs["rf_enable"]
-    values = {}
-    for line in (run / "post.log").read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
+    values = read_figures(run / "post.log")
     if not values:
         raise RunError(f"{run}/post.log: no figures")
     envelope = run / "rf_enable_envelope.csv"
@@ -69,7 +63,7 @@ def corner_run(corner, out):
 
 def plot(results, path):
     figure = Figure(figsize=(6.4, 6.0))
-    top, bottom = figure.add_subplot(2, 1, 1), figure.add_subplot(2, 1, 2, sharex=None)
+    top, bottom = figure.add_subplot(2, 1, 1), figure.add_subplot(2, 1, 2)
     for axis in (top, bottom):
         axis.grid(True, color="0.85", linewidth=0.6)
     for colour, (corner, result) in zip(COLOURS, results.items()):
