@@ -7,7 +7,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/build/spiceinit
 export PDK := ihp-sg13g2
 
 .PHONY: all pydeps netlists typ loadpull test corners corner-records long-hold layout layout-png pex datasheet clean model model-band \
-	model-params low-power rf-enable
+	model-params low-power rf-enable dual-spacing dual-both
 
 all: netlists
 
@@ -147,6 +147,16 @@ low-power: netlists layout pydeps
 # sweep's saturated power; about 25 CPU minutes a corner after its drive sweep; long, never in CI
 rf-enable: netlists layout pydeps
 	$(PYTHON) -m vband.rf_enable_run --out build/rf_enable --record $(RECORDS)/rf_enable.txt --plot doc/rf_enable.png
+
+# the dual die's small-drive crosstalk at tt at 100 to 400 um, and at 300 um without the bulk path and
+# without the mutual inductance; a few CPU seconds a run
+dual-spacing: netlists layout pydeps
+	$(PYTHON) -m vband.dual_run spacing --out build/dual --record $(RECORDS)/dual_spacing.txt --plot doc/dual_spacing.png
+
+# both channels driven at saturation at the relative phase that the coupling phasor makes worst, tt and
+# fast_cold; about two CPU minutes a corner
+dual-both: netlists layout pydeps
+	$(PYTHON) -m vband.dual_run both --out build/dual --record $(RECORDS)/dual_both.txt
 
 # envelope model against the transistors at 55 and 65 GHz, typical; long, never in CI
 model-band: netlists layout model pydeps

@@ -537,3 +537,36 @@ busy, and the four drive runs held all eight places from the start, so the two b
 745 s for a place and ran on to 1307 s, the last 470 s alone with six cores idle.
 Fix: make test gives signoff run a quarter more runs than cores (-j 10 on 8), which starts the band-edge runs
 131 s in; the spec check took 1026 s and the whole run 27.8 minutes (CI's run of db490e2).
+
+Mutual inductance of the dual die not accepted inside its subcircuit
+--------------------------------------------------------------------
+Symptom: a K element in vband_pa_dual naming the two channels' inductors (l.xa.xmout.xlcollector.lmain)
+stopped ngspice with "coupling to non-existent inductor l.xd.l.xa.x1.lmain".
+Cause: ngspice resolves a K element inside a subcircuit only against inductors of that subcircuit's own
+level, and prefixes the name it is given with the instance path.
+Fix: the thirteen K elements stand in spice/vband_pa_dual_mutual.spice, which every dual testbench includes
+at the top level after its instance XDUT; tests/test_dual_coupling.py holds their inductor values to the
+networks' own.
+
+Saturated dual runs stopped in their first femtoseconds
+-------------------------------------------------------
+Symptom: the saturated crosstalk transient stopped with "timestep too small" between 1e-17 and 6e-15 s
+after the operating point, in channel A's reference (ref_collector or its follower), in 7 of 16 test decks
+and in one to three of the four signoff runs a corner; moving the drive's start, the integration method,
+klu, itl4 or rshunt only moved the failures between decks.
+Cause: the die hung on inductors alone. At femtosecond steps the supply and ground leads' companion
+conductance vanishes, and only the two 1 Mohm reference loads held the potential of the whole die against
+the board, so Newton could not settle that near-floating mode.
+Fix: each channel's back to the grounded paddle through the 280 um bulk (560 ohm with 94 fF, an estimate in
+dual_coupling.spice). With it every one of the 16 decks starts, with joins of 1 mohm or 1 ohm and with gear
+or trapezoidal integration.
+
+Crosstalk rose with spacing
+---------------------------
+Symptom: with the backs in place, make dual-spacing gave -57.8, -59.9, -59.3 and -56.5 dB at 100, 200, 300
+and 400 um, where the crosstalk must fall with spacing.
+Cause: the single 100 um die-ground strap (140 pH at 300 um, 209 pH at 400 um) resonated with the two backs'
+capacitance in series (47 fF) at 64 and 50 GHz, in the band, and the ground loop's current grew as the strap
+lengthened.
+Fix: five strap bars on a 200 um pitch (49 pH at 300 um, 78 pH at 400 um) put that resonance at 105 and 83 GHz;
+the crosstalk is -57.9, -60.5, -61.6 and -61.9 dB (make dual-spacing, tt).

@@ -61,3 +61,58 @@ def test_no_kick_fails():
     time = np.linspace(0, 4e-9, 16001)
     with pytest.raises(KickError):
         ring(time[:10], time[:10], (0.5e-9, 1.5e-9))
+
+
+def _run_dual(folder, waves, time, *arguments):
+    write(folder / "dual_kick.raw", "Transient Analysis", {"time": time, **waves})
+    return module("vband.kick", folder, *arguments)
+
+
+def _dual_waves(time, tau_a, tau_b):
+    return {"c3_a": _ringdown(time, 0.01, tau_a), "c2_a": _ringdown(time, 0.002, tau_a / 2),
+            "c3_b": _ringdown(time, 0.01, tau_b), "c2_b": _ringdown(time, 0.002, tau_b / 2)}
+
+
+@pytest.mark.parametrize("worse", ["a", "b"])
+def test_dual_takes_the_worse_channel(tmp_path, worse):
+    # the slower ring decays less between the windows
+    time = np.linspace(0, 4e-9, 16001)
+    slow, fast = 0.8e-9, 0.4e-9
+    taus = (slow, fast) if worse == "a" else (fast, slow)
+    result = _run_dual(tmp_path, _dual_waves(time, *taus), time, "dual_kick")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    better = "b" if worse == "a" else "a"
+    for stage in ("c3", "c2"):
+        assert values[f"decay_{stage}_{worse}"] > 2 * values[f"decay_{stage}_{better}"]
+        assert values[f"decay_{stage}"] == values[f"decay_{stage}_{worse}"]
+    assert values["decay_c3"] == pytest.approx(np.exp(-2.5e-9 / slow), rel=0.1)
+    assert values["decay_c2"] == pytest.approx(np.exp(-2.5e-9 / (slow / 2)), rel=0.2)
+
+
+def test_dual_reads_its_own_raw(tmp_path):
+    # a one-channel kick.raw beside it must not be read
+    time = np.linspace(0, 4e-9, 16001)
+    write(tmp_path / "kick.raw", "Transient Analysis", {"time": time, "v(xdut.c3)": _ringdown(time, 0.01, 1e-9),
+                                                        "v(xdut.c2)": _ringdown(time, 0.01, 1e-9)})
+    result = module("vband.kick", tmp_path, "dual_kick")
+    assert result.returncode != 0
+    assert "dual_kick.raw" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [("dual",), ("dual_kick", "extra"), ("kick", "dual_kick")])
+def test_bad_bench_arguments_fail(tmp_path, arguments):
+    time = np.linspace(0, 4e-9, 16001)
+    write(tmp_path / "dual_kick.raw", "Transient Analysis", {"time": time, **_dual_waves(time, 0.8e-9, 0.8e-9)})
+    result = module("vband.kick", tmp_path, *arguments)
+    assert result.returncode != 0
+    assert "usage" in result.stderr
+
+
+def test_dual_missing_vector_fails(tmp_path):
+    time = np.linspace(0, 4e-9, 16001)
+    waves = _dual_waves(time, 0.8e-9, 0.8e-9)
+    del waves["c2_b"]
+    result = _run_dual(tmp_path, waves, time, "dual_kick")
+    assert result.returncode != 0
+    assert "c2_b" in result.stderr

@@ -65,6 +65,27 @@ MODE_FIGURES = [
     ("enable", "post.log", "t_off_drv_ns", "driver current under 3 %, after IREF off", "ns"),
     ("enable", "post.log", "t_off_out_ns", "output stage current under 3 %, after IREF off", "ns"),
 ]
+# the dual die's configuration and its testbenches' figures; dual_sat runs only at its rows' own drive
+DUAL = "vband_pa_dual"
+DUAL_FIGURES = [
+    ("dual_sp", "post.log", "f_xtalk_max_ghz", "frequency of the greatest crosstalk, A to B", "GHz"),
+    ("dual_sp", "post.log", "xtalk_ba_max_db", "crosstalk from B to A, greatest over 55 to 65 GHz", "dB"),
+    ("dual_sp", "post.log", "s21_60g_db_a", "S21 of channel A at 60 GHz inside the die", "dB"),
+    ("dual_sp", "post.log", "iout_a_ma", "output stage current of channel A", "mA"),
+    ("dual_kick", "post.log", "decay_c3_a", "ringing decay at A's output collector", ""),
+    ("dual_kick", "post.log", "decay_c2_a", "ringing decay at A's driver collector", ""),
+    ("dual_sat", "post.log", "pout_a_dbm", "Pout of A at its saturation drive, B on", "dBm"),
+    ("dual_sat", "post.log", "pout_b_dbm", "power at B's output, A driven, B on", "dBm"),
+    ("dual_sat", "post.log", "xtalk_phase_deg", "angle of the coupling phasor, B on", "deg"),
+    ("dual_sat", "post.log", "phase_b_worst_deg", "B's drive phase on A's where B's Pout falls most", "deg"),
+    ("dual_sat", "post.log", "pout_a_drift_db", "Pout of A over the last window against the one before", "dB"),
+    ("dual_sat", "post.log", "isup_a_ma", "supply current of A at saturation", "mA"),
+    ("dual_sat", "post.log", "isup_b_ma", "supply current of B, undriven", "mA"),
+    ("dual_sat", "post.log", "vdie_a_v", "die supply of A at saturation", "V"),
+    ("dual_sat", "post.log", "ilead_a_ma", "ground-lead current of A", "mA"),
+    ("dual_sat", "post.log", "istrap_ma", "strap current from A to B", "mA"),
+]
+DUAL_RECORDS = ("dual_spacing", "dual_both")
 # figures at typical for the summary, from a row (values.csv) or a testbench log
 TYPICAL = "tt"
 SUMMARY = [
@@ -157,6 +178,22 @@ def bench_figures(config, spec_dir, table):
     return found
 
 
+def saturated_figures(folder, corners):
+    # the dual_sat runs with channel B on, one a corner at that corner's saturation drive
+    found = {}
+    for run in sorted(folder.iterdir()) if folder.is_dir() else []:
+        corner, _ = folder_corner(run.name, corners)
+        if corner is None or "iref_b" in run.name or "sample" in run.name:
+            continue
+        key = ("dual_sat", corner, "post.log")
+        if key in found:
+            raise RecordError(f"{folder}: two runs with channel B on at {corner}")
+        found[key] = read_figures(run / "post.log")
+    if not found:
+        raise RecordError(f"{folder}: no run with channel B on")
+    return found
+
+
 def read_loadpull(path):
     text = _text(path)
     kind = re.search(r"^Netlist kind: (\w+)\.", text, re.MULTILINE)
@@ -208,6 +245,15 @@ class Inputs:
         self.mode_figures = bench_figures(self.configs[MODES], self.build / MODES / "spec", MODE_FIGURES)
         self.mode_records = {name: self.runs / f"{name}.txt" for name in ("low_power", "rf_enable")}
         self.modes = {name: read_mode_record(path) for name, path in self.mode_records.items()}
+        if DUAL not in self.names:
+            raise RecordError(f"{self.signoff / DUAL}.toml not found")
+        dual_spec = self.build / DUAL / "spec"
+        corners = [corner["name"] for corner in self.configs[DUAL]["corner"]]
+        self.dual_figures = bench_figures(self.configs[DUAL], dual_spec,
+                                          [entry for entry in DUAL_FIGURES if entry[0] != "dual_sat"])
+        self.dual_figures.update(saturated_figures(dual_spec / "dual_sat", corners))
+        self.dual_records = {name: self.runs / f"{name}.txt" for name in DUAL_RECORDS}
+        self.duals = {name: read_mode_record(path) for name, path in self.dual_records.items()}
 
         top = self.configs[TOP]
         self.corners = [corner["name"] for corner in top["corner"]]
@@ -608,6 +654,21 @@ def tables(sheet, figures):
         record = inputs.modes[name]
         table = record["table"]
         body += [f"{escape(record['title'])} (from {display(inputs.mode_records[name])}, made by "
+                 f"{literal(record['command'])}).", ""]
+        body += list_table([escape(cell) for cell in table[0]], [[escape(cell) for cell in row] for row in table[1:]])
+
+    body += heading("Second channel")
+    body += [f"Two channels on one die, in the configuration {DUAL}, whose rows stand with the project rows "
+             f"above. Its testbenches print these figures beside the rows' own, from the runs of {sheet.ci(DUAL)} "
+             f"on the {sheet.kind(sheet.core)}. The saturated testbench runs only at tt and fast_cold, each at its "
+             "own saturation drive.", ""]
+    body += sheet.bench_table(DUAL_FIGURES, inputs.dual_figures)
+    body += ["The crosstalk against spacing and the run with both channels driven come from make targets that CI "
+             "never runs; each table is copied from its record, which names every command and netlist.", ""]
+    for name in DUAL_RECORDS:
+        record = inputs.duals[name]
+        table = record["table"]
+        body += [f"{escape(record['title'])} (from {display(inputs.dual_records[name])}, made by "
                  f"{literal(record['command'])}).", ""]
         body += list_table([escape(cell) for cell in table[0]], [[escape(cell) for cell in row] for row in table[1:]])
 

@@ -9,6 +9,9 @@ from vband import raw
 EARLY = (0.5e-9, 1.5e-9)
 LATE = (3e-9, 4e-9)
 NODES = {"c3": "v(xdut.c3)", "c2": "v(xdut.c2)"}
+# the dual die: both channels kicked at once, each collector against its own local ground
+DUAL_NODES = {"c3_a": "c3_a", "c2_a": "c2_a", "c3_b": "c3_b", "c2_b": "c2_b"}
+BENCHES = {"kick": ("kick.raw", NODES), "dual_kick": ("dual_kick.raw", DUAL_NODES)}
 
 
 class KickError(Exception):
@@ -28,11 +31,11 @@ def ring(time, value, window):
     return float(residue.max() - residue.min())
 
 
-def analyse(path):
+def analyse(path, nodes=NODES):
     plot = raw.find(raw.read(path), "time", str(path))
     time = np.real(plot.get("time"))
     out = {}
-    for name, vector in NODES.items():
+    for name, vector in nodes.items():
         value = np.real(plot.get(vector))
         early, late = ring(time, value, EARLY), ring(time, value, LATE)
         if not early > 0:
@@ -43,13 +46,28 @@ def analyse(path):
     return out
 
 
-def main():
+def worst_channel(values):
+    # the worse channel of the dual die, for the rows that each channel must hold
+    out = {}
+    for stage in ("c3", "c2"):
+        out[f"decay_{stage}"] = max(values[f"decay_{stage}_a"], values[f"decay_{stage}_b"])
+    return out
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    bench = argv[0] if argv else "kick"
+    if bench not in BENCHES or len(argv) > 1:
+        sys.exit(f"kick: usage: python3 -m vband.kick [{' | '.join(BENCHES)}]")
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
     except KeyError:
         sys.exit("kick: SIGNOFF_DIR is not set")
+    name, nodes = BENCHES[bench]
     try:
-        values = analyse(folder / "kick.raw")
+        values = analyse(folder / name, nodes)
+        if bench == "dual_kick":
+            values.update(worst_channel(values))
     except (raw.RawError, KickError, OSError) as error:
         sys.exit(f"kick: {error}")
     for name, value in values.items():

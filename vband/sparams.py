@@ -13,21 +13,27 @@ class SparamError(Exception):
     pass
 
 
-def network(path, z0=50.0):
+def network(path, z0=50.0, ports=2):
     # the sweep comes as several plots (log grid below 10 GHz, linear above), joined here
     plots = [plot for plot in raw.read(path) if plot.has("s_1_1")]
     if not plots:
         raise raw.RawError(f"{path}: no plot holds vector 's_1_1'")
     freq = np.concatenate([np.real(plot.get("frequency")) for plot in plots])
-    s = np.empty((len(freq), 2, 2), dtype=complex)
-    for row in (1, 2):
-        for column in (1, 2):
+    s = np.empty((len(freq), ports, ports), dtype=complex)
+    for row in range(1, ports + 1):
+        for column in range(1, ports + 1):
             s[:, row - 1, column - 1] = np.concatenate([plot.get(f"s_{row}_{column}") for plot in plots])
     if np.any(~np.isfinite(s)):
         raise SparamError(f"{path}: S-parameters hold NaN or infinity")
     if np.any(np.diff(freq) <= 0):
         raise SparamError(f"{path}: frequencies do not rise")
     return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=z0)
+
+
+def two_port(net, input_port, output_port):
+    # ports counted from 1; the other ports stay terminated in their reference impedance
+    index = [input_port - 1, output_port - 1]
+    return skrf.Network(frequency=net.frequency, s=net.s[:, index][:, :, index], z0=net.z0[:, index])
 
 
 def mu(s):
