@@ -80,7 +80,7 @@ Results
 Every figure below is generated from the sign-off runs by ``make datasheet``, and each names its run and
 its netlist kind. Psat and PAE are held on the transistors at typical and on the envelope model at every
 corner. The rows that CI holds are run at the four corners of the specification. The crossings come from
-``make corners`` and are never run by CI. The tables were generated in a clean clone of revision db490e2,
+``make corners`` and are never run by CI. The tables were generated in a clean clone of revision 0e2a207,
 after its ``.ci/run``, whose figures on the rows held before equal those of 975eb1e, the revision that the
 figures in the text below name; the circuits are the same. ``make corners JOBS=6`` ran in a clean clone of dc5fb6a, which has the same circuits
 and testbenches, and its model testbench at tt was run again on 975eb1e, whose model law differs. ``make corners`` runs the model testbench at tt
@@ -168,6 +168,128 @@ tree, ``runs/low_power.txt``). The mode has no row of its own.
    Pout at 60 GHz and each stage's collector current, both in 0.5 ns windows, while IREF steps on at 2 ns and
    off at 122 ns under each corner's saturation drive (``make rf-enable``, tt and fast_cold, three stages
    extracted, bias cell on its schematic; ``runs/rf_enable.txt``).
+
+Two channels on one die
+-----------------------
+
+``vband_pa_dual`` places two channels, A and B, on one die for a radar with two transmitters. Each channel is
+a whole vband_pa with its own RF pads, supply lead, reference pin and bias cell, so either is enabled alone by
+its reference current. The figures of this section come from CI's run of 0e2a207, with the stages extracted
+and the bias cells on their schematic, unless they name a make target; the tables are in the Second channel
+part of the generated tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - RFIN_A, RFIN_B
+     - input
+     - 50 ohm RF input of each channel
+   * - GIN_A, GIN_B
+     - ground
+     - ground pads beside each input pad, on that channel's own ground sheet
+   * - RFOUT_A, RFOUT_B
+     - output
+     - 50 ohm RF output of each channel
+   * - GOUT_A, GOUT_B
+     - ground
+     - ground pads beside each output pad, on that channel's own ground sheet
+   * - SUPPLY_A, SUPPLY_B
+     - supply
+     - each channel's supply at the board end of its own lead (0.5 nH, 0.5 ohm)
+   * - IREF_A, IREF_B
+     - input
+     - each channel's reference current; zero shuts that channel down
+   * - GND
+     - ground
+     - board ground, reached by each channel's package ground leads and by the die's back
+
+Every RF port returns through its own ground pads to its channel's ground sheet, so no RF current passes a
+lead or the strap. The package ground leads carry each channel's DC and its decoupler's return.
+
+The floorplan places each channel in a strip 250 um wide, set by its ground-signal-ground pad groups, with its
+signal path running along it. The facing edges of the two strips are 300 um apart, and every element lies on
+its strip's centre line beside its counterpart. The coupling elements are estimates from that geometry,
+written beside each element in ``spice/dual_coupling.spice``; ``vband/dual_coupling.py`` holds the same
+equations and prints them (``python3 -m vband.dual_coupling``). The bulk has 2 S/m and a relative
+permittivity of 11.9 over 280 um, from the kit's electromagnetic stackup.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 50 26
+
+   * - Path
+     - Estimate
+     - At 300 um
+   * - mutual inductance
+     - each spiral and its counterpart as coplanar dipoles, M = mu0 A^2 / (4 pi D^3), the diameter from the
+       modified Wheeler expression (one turn up to 200 pH, two above)
+     - coupling factor 1.1e-5 to 1.4e-4
+   * - die-ground strap
+     - five TopMetal2 bars, 100 um wide on a 200 um pitch, across the gap (Grover's bar and filament
+       formulas)
+     - 49.2 pH, 6.6 mohm
+   * - package ground leads
+     - four gold bond wires a channel, 500 um long, 100 um apart
+     - 180 pH, 6.2 mohm each
+   * - back to the paddle
+     - each strip through the bulk to the grounded paddle, rho t / A with eps A / t
+     - 560 ohm with 94 fF each
+   * - bulk between the cores
+     - spreading between the two output stages as discs on a half-space, rho / (4 a) twice less
+       rho / (pi D), with the capacitance rho eps / R of the same field
+     - 7.61 kohm with 6.92 fF, 383 ohm at 60 GHz
+
+Each output stage's six HBTs have their substrate nodes joined into that core's bulk node, so the core's
+substrate capacitance is the HBTs' own collector-substrate junction and its ties to the local ground are the
+kit model's substrate network. The bulk path lies between these two nodes.
+
+Crosstalk is the power at B's output over the power at A's output with one source driving A and B's ports in
+50 ohm. At small drive it is at most -60.49 dB over 55 to 65 GHz at every corner with B on (slow_hot the
+worst) and at most -62.59 dB with B shut down (rows ``dual_xtalk`` and ``dual_xtalk_b_off``, at most -35 dB).
+At A's own saturation drive (-5.74 dBm available at tt, -11.40 dBm at fast_cold) it is -61.13 and -61.04 dB
+with B on, and -65.61 and -67.85 dB with B shut down (rows ``dual_xtalk_sat_*``). The coupling phasor of the
+saturated run sets the worst change of either channel's Pout with both driven at any relative phase,
+-20 log10(1 - |c|): 0.0076 dB at tt and 0.0077 dB at fast_cold, against 0.2 dB (rows ``dual_both_driven_*``).
+
+The bulk path carries most of the coupling. At 300 um and tt the crosstalk is -61.62 dB with every path,
+-74.32 dB without the bulk path and -63.49 dB without the mutual inductance (``make dual-spacing``,
+``runs/dual_spacing.txt``). It falls with spacing, from -57.88 dB at 100 um to -61.94 dB at 400 um, but only
+slowly beyond 200 um, because the spreading resistance near each core outweighs the path between them.
+
+.. figure:: dual_spacing.png
+
+   Crosstalk from A to B at 100, 200, 300 and 400 um, small drive, tt, channel B on (``make dual-spacing``,
+   stages extracted, bias cells on their schematic; ``runs/dual_spacing.txt``).
+
+Driven together at saturation with B's drive at the phase where its coupled wave opposes its own output,
+A's Pout rises by 0.013 dB and B's by 0.008 dB at tt, and by 0.011 and 0.007 dB at fast_cold, against
++0.006 and -0.008 dB from the phasor (``make dual-both``, ``runs/dual_both.txt``). Both channels move by less
+than 0.02 dB. The common rise that the phasor does not predict is not traced further. Each channel then draws
+45.7 mA at tt and 52.7 mA at fast_cold, its die supply is 1.179 and 1.234 V after its 0.5 ohm supply lead, and
+each ground lead drops 0.29 and 0.33 mV. The strap carries no DC when both channels are driven alike; with B
+undriven it carries 12.3 mA at tt (saturated testbench figures).
+
+Each channel's own sp, mu and kick rows hold inside the die at tt and fast_cold (rows ``dual_s21`` to
+``dual_kick_c2``). S21, S11, S22 and mu agree with the one-channel testbenches to 0.011 dB and 0.0003. The late
+ringing after a kick into both driver bases is about four times larger than in the one-channel kick testbench
+(0.0054 against 0.0014 at the driver collector at tt, limit 0.01), because the package ground leads join the
+supply lead's loop through the VCC decoupler. With the ground leads shorted, the dual die's figures equal the
+one-channel ones (ngspice by hand on a copy of ``benches/dual_kick.sp`` with every stage on its schematic, tt:
+0.00134 against 0.00137).
+
+The planted fault bonds both channels' output ground pads to the package ground, so each output's return
+shares the ground leads and the strap. It raises the small-drive crosstalk to between -5.87 and -5.65 dB at
+the four corners, and ``dual_xtalk`` catches it.
+
+The estimates leave out the RF pads' own capacitance, mutual inductance between an inductor and the neighbours
+of its counterpart (at 300 um they are 1 to 10 % farther away, so of the same order), the driver's substrate
+nodes, coupling between the pads and lines of the two channels, and any path through the board other than the
+ground leads. The bulk is taken as a half-space for the spreading path, although the back to the paddle lies
+280 um below.
 
 Envelope model
 --------------

@@ -386,8 +386,7 @@ Review of the modes
 
 RV-25 to RV-27 come from the review of the plan's section on modes. The state column gives the figures of
 CI's run of db490e2 (``.ci/run`` on a clean clone, every gain stage extracted, the bias cell on its schematic)
-unless it names another run. RV-22 to RV-24 belong to the second channel, which is not built yet, and have no
-state here.
+unless it names another run. RV-22 to RV-24 belong to the second channel and stand in its own section below.
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +405,8 @@ state here.
      - In CI: the shutdown and enable testbenches without RF (about 4 s a corner) and the sp testbench over
        the reference current. The RF enable is a make target, never in CI.
      - CI timing record (``runs/ci_timing.txt``); ``make rf-enable`` (``runs/rf_enable.txt``).
-     - Done: CI took 27.8 minutes on db490e2; the RF enable of 172 ns took 1303 s at tt and 1483 s at fast_cold, each on one
+     - Done: CI took 27.8 minutes on db490e2, and 27.7 minutes on 0e2a207 with the dual die's saturated
+       runs of 3 ns from the operating point (66 to 73 s each); the RF enable of 172 ns took 1303 s at tt and 1483 s at fast_cold, each on one
        thread with up to five other runs on the machine (its rusage files in ``build/rf_enable``).
    * - RV-26
      - minor
@@ -430,3 +430,56 @@ state here.
        and ``rf_enable_vce`` (at most 2.0 V) of its own configuration.
      - Met: -5.74 and -11.40 dBm available; Pout within 0.5 dB in 21.5 and 20.2 ns; peak VCE 1.74 and
        1.94 V (``runs/rf_enable.txt``).
+
+Review of the second channel
+----------------------------
+
+RV-22 to RV-24 come from the review of the plan's section on the second channel. The state column gives the
+figures of CI's run of 0e2a207 (``.ci/run`` on a clean clone, every gain stage extracted, the bias cells on
+their schematic) unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 24 24 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - RV-22
+     - serious
+     - One ground lead shared by both channels' RF returns gives crosstalk of (wL/100)^2, -28.5 dB for 10 pH,
+       with B off, and B amplifies the bounce when on; channel A's own loop through it passes the emitter
+       return's cliff.
+     - Every RF port on its own ground pads at its channel's ground sheet; the package ground leads carry DC
+       and the decouplers' return only; the die-ground strap is the shared element, with its estimate and
+       the DC drop of both channels counted.
+     - Own rows ``dual_s21``, ``dual_s11``, ``dual_s22``, ``dual_mu``, ``dual_mu_active``, ``dual_kick_c3``
+       and ``dual_kick_c2`` at tt and fast_cold; the crosstalk rows; the planted fault with both output
+       ground pads bonded to the package ground, caught by ``dual_xtalk``; ``make dual-both`` for the DC drop.
+     - Met: every channel row holds inside the die (S21 20.57 and 27.41 dB, mu where S21 is at least 0 dB
+       1.31 and 1.23, kick decay 0.0054 at most); the fault reads -5.87 to -5.65 dB; each ground lead drops
+       0.29 mV at tt and 0.33 mV at fast_cold with both channels at saturation (``runs/dual_both.txt``).
+   * - RV-23
+     - serious
+     - The substrate taken as a resistance alone misses the displacement current that dominates at 60 GHz,
+       and a resistivity over the spacing makes crosstalk rise with spacing.
+     - Spreading resistance over the output stages' footprints and their distance, in parallel with the
+       capacitance of the same geometry, in series with each core's collector-substrate junctions, with the
+       kit model's substrate network as the ties to each local ground.
+     - ``make dual-spacing`` at 100, 200, 300 and 400 um, tt (``runs/dual_spacing.txt``).
+     - Met: -57.88, -60.48, -61.62 and -61.94 dB. A single strap bar first resonated in the band with the
+       die's back and the crosstalk rose from 200 to 400 um; five bars fixed it (``doc/failures.rst``).
+   * - RV-24
+     - serious
+     - A -30 dB crosstalk limit lets Pout move 0.27 dB with both channels driven, and in-phase and antiphase
+       drive alone can miss the worst phase.
+     - Crosstalk at most -35 dB at small drive and at saturation, with B on and shut down; the worst change
+       of Pout at any relative phase computed from the saturated run's coupling phasor; one run of both
+       channels at that phase recorded.
+     - Own rows ``dual_xtalk`` and ``dual_xtalk_b_off`` at every corner, ``dual_xtalk_sat_*`` and
+       ``dual_both_driven_*`` at tt and fast_cold; ``make dual-both``.
+     - Met: at most -60.49 dB at small drive (slow_hot, B on), -61.04 to -67.85 dB at saturation, worst
+       change 0.0077 dB; driven together at that phase both channels moved by under 0.02 dB.

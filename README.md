@@ -23,6 +23,25 @@ four rows of nine, so that their mismatch draws average. The three gain stages a
 and every locked row is judged on their extracted netlists. IREF enters the bias cell's 2 VBE node, which sits
 at 1.4 to 1.7 V, so it must come from a source with at least 2.1 V of compliance (the SoC's 3.3 V I/O rail).
 
+Two channels share one die in `vband_pa_dual` (`spice/vband_pa_dual.spice`), each a whole vband_pa with its
+own pads, supply lead, reference and bias cell:
+
+```
+         SUPPLY_A (0.5 nH + 0.5 ohm)                      SUPPLY_B (0.5 nH + 0.5 ohm)
+                |                                                |
+RFIN_A, GIN_A --[vband_pa A]-- RFOUT_A, GOUT_A   RFIN_B, GIN_B --[vband_pa B]-- RFOUT_B, GOUT_B
+                |  IREF_A                                        |  IREF_B
+ground sheet A -+------ die-ground strap, five bars, 49 pH ------+- ground sheet B
+   |          |                                           |          |
+ ground     back, 560 ohm with 94 fF         back, 560 ohm with 94 fF    ground
+ leads        |                                           |          leads
+ 180 pH       |                                           |          180 pH
+   +----------+------------------- GND -------------------+----------+
+
+output stage bulk A ------- 7.6 kohm with 6.9 fF ------- output stage bulk B
+each inductor of A -- mutual inductance, K up to 1.4e-4 -- its counterpart in B
+```
+
 ## Results
 
 Every row of the specification at every corner, with its netlist kind and the run that made it, is in the
@@ -57,9 +76,9 @@ sigma over 20 samples, and the model's PAE at slow_hot 10.8 % against the own ro
 average emitter current at saturation is 5.4 mA at fast_cold, within the card's 6 mA a finger, while its peak
 over the cycle reaches 11.8 mA (the datasheet states both). The driver's and the pre-driver's own rows (at
 least 7 dB of power gain in place) are out of reach after three attempts each: 5.15 dB and 3.99 dB at slow_hot
-on their extracted cells. The CI run of db490e2 took 27.8 minutes on 8 cores, inside the 30-minute aim, with
-signoff running a quarter more testbench runs than cores; with one run a core the same testbenches took
-32.0 minutes that day (`runs/ci_timing.txt`).
+on their extracted cells. The CI run of 0e2a207, with the dual die's configuration, took 27.7 minutes on 8
+cores, inside the 30-minute aim, with signoff running a quarter more testbench runs than cores; with one run
+a core the testbenches of db490e2 took 32.0 minutes (`runs/ci_timing.txt`).
 
 ## Modes
 
@@ -76,17 +95,34 @@ The reference current is the amplifier's only control (CI's run of db490e2 unles
 - Low power (`make low-power`): IREF at 0.25 mA, 14.4 mW quiescent, 16.9 dB of S21 and 9.9 dBm of Psat at tt;
   S21 at slow_hot is 10.2 dB, so the specification's rows hold at nominal IREF only.
 
+## Two channels
+
+Two channels on one die, 300 um apart (CI's run of 0e2a207 unless a make target is named; own rows in
+`signoff/vband_pa_dual.toml`):
+
+- Crosstalk, B's output power over A's with one source on A: at most -60.5 dB over 55 to 65 GHz at every
+  corner with B on and -62.6 dB with B shut down; at A's saturation drive at tt and fast_cold -61.0 dB with B
+  on and under -65.6 dB with B shut down (own rows, at most -35 dB each).
+- Both channels driven at saturation: the coupling phasor gives at most 0.0077 dB of change in either Pout at
+  any relative phase (own row, at most 0.2 dB); driven together at that phase, both moved by less than
+  0.02 dB (`make dual-both`, `runs/dual_both.txt`).
+- Against spacing at tt: -57.9, -60.5, -61.6 and -61.9 dB at 100, 200, 300 and 400 um; the bulk path between
+  the output stages carries most of it (`make dual-spacing`, `runs/dual_spacing.txt`).
+- Each channel's sp, mu and kick rows hold inside the die at tt and fast_cold.
+
 ## Sign-off
 
 `signoff` is a tool the project needs. It is the sign-off, and only a last line of SIGNOFF PASS is signed
 off. The project's testbenches, circuits and scripts are judged by it, and the project writes no check of
 its own for what it judges. Rows not met yet stand in `signoff/pending` with their reasons, and CI prints
 that list. The amplifier has no logic, so there is no logic testbench, no flow run and no logic fault. Its
-planted faults are three in circuits and one in the layout. The output-stage follower pull-down tied to VCC
+planted faults are four in circuits and one in the layout. The output-stage follower pull-down tied to VCC
 is caught by the quiescent power row, the 2 VBE node's bleed tied to VCC by the shutdown current row (402 uA
 at fast_cold, in `signoff/vband_pa_modes.toml`, the modes' own configuration), the output stage drawn with
 three fingers by the model's saturated power row (4.82 dBm at slow_hot against 5 dBm; both in CI's run of
-db490e2), and the shorted output ballast by LVS.
+db490e2), both output ground pads of the dual die bonded to the package ground by its small-drive crosstalk
+row (-5.9 to -5.7 dB, in `signoff/vband_pa_dual.toml`, CI's run of 0e2a207), and the shorted output ballast
+by LVS.
 
 ## Ports
 
@@ -97,6 +133,10 @@ db490e2), and the shorted output ballast by LVS.
 | VCC | 1.2 V supply |
 | IREF | 0.5 mA reference current into the bias cell, 2.1 V of compliance; zero shuts the amplifier down, 0.25 mA is the low-power mode |
 | VSS | ground |
+
+The dual die has these pins once a channel (RFIN_A, RFIN_B and so on), with VCC as SUPPLY_x at the board end
+of its lead, the ground pads beside each RF pad as GIN_x and GOUT_x, and GND for the board; the datasheet
+lists them.
 
 ## Use
 
@@ -115,6 +155,8 @@ db490e2), and the shorted output ballast by LVS.
 | `make datasheet` | the datasheet's tables and plots from the runs that CI and `make corners` leave in `build/` |
 | `make low-power` | sp, quiescent and the 60 GHz drive sweep with IREF at 0.25 mA at the four corners, into `runs/low_power.txt` |
 | `make rf-enable` | IREF stepped on and off under a 60 GHz drive at tt and fast_cold, each at its own drive sweep's saturation drive, into `runs/rf_enable.txt` and `doc/rf_enable.png` |
+| `make dual-spacing` | the dual die's small-drive crosstalk at tt at 100, 200, 300 and 400 um, and at 300 um without the bulk path and without the mutual inductance, into `runs/dual_spacing.txt` and `doc/dual_spacing.png` |
+| `make dual-both` | both channels of the dual die driven at saturation at the worst relative phase, tt and fast_cold, into `runs/dual_both.txt` |
 | `make long-hold` | the drive sweep at tt with the deck's hold and with five times it, and their difference in Pout and peak PAE, into `runs/long_hold.txt` |
 
 The Python packages (numpy, scipy, scikit-rf and matplotlib, and pytest for the tests) are declared in
