@@ -148,6 +148,12 @@ def substrate_capacitance(spacing, rho=RHO_SUB, eps=EPS_SI):
     return rho * eps / substrate_resistance(spacing, rho)
 
 
+def substrate_impedance(spacing, frequency=F0):
+    """Magnitude of the bulk path's impedance, its resistance in parallel with its capacitance."""
+    admittance = 1 / substrate_resistance(spacing) + 2j * math.pi * frequency * substrate_capacitance(spacing)
+    return abs(1 / admittance)
+
+
 def strap(spacing):
     """The strap's bars in a row across the gap, as long as the spacing."""
     bar = bar_inductance(spacing, STRAP_WIDTH, STRAP_THICKNESS)
@@ -185,7 +191,7 @@ def table(spacings_um):
         spacing = spacing_um * 1e-6
         lstrap, rstrap = strap(spacing)
         r, c = substrate_resistance(spacing), substrate_capacitance(spacing)
-        z = abs(1 / (1 / r + 2j * math.pi * F0 * c))
+        z = substrate_impedance(spacing)
         k = max(abs(coupling(l, spacing)) for _, _, l in INDUCTORS)
         lines.append(f"{spacing_um:g} | {lstrap * 1e12:.1f}, {rstrap * 1e3:.1f} | {r:.0f}, {c * 1e15:.2f}, {z:.0f}"
                      f" | {k:.3g}")

@@ -20,14 +20,14 @@ from matplotlib.figure import Figure
 from vband import dual_coupling
 from vband.dual_sp import crosstalk_db
 from vband.plots import COLOURS, save
-from vband.records import RecordError, read_figures
+from vband.records import RecordError, read_config, read_figures
 from vband.signoff_sim import SimError, sim
 from vband.sparams import SparamError, network
 
 CONFIG = "signoff/vband_pa_dual.toml"
 SPACINGS_UM = (100, 200, 300, 400)
-# A's saturation drive at each corner, as the configuration's saturated rows take it
-DRIVES = {"tt": -5.74, "fast_cold": -11.40}
+# the rows whose corner and drive each both-driven run takes
+BOTH_ROWS = "dual_both_driven_"
 
 
 class DualRunError(Exception):
@@ -41,10 +41,25 @@ def figures(folder):
     return values
 
 
+def drives(path=CONFIG):
+    # A's saturation drive at each corner, as the configuration's both-driven rows give it
+    found = {}
+    for spec in read_config(path)["spec"]:
+        if spec["name"].startswith(BOTH_ROWS):
+            (corner,), (drive,) = spec["corners"], spec["at"]["pavs_dbm"]
+            found[corner] = float(drive)
+    if not found:
+        raise DualRunError(f"{path}: no row {BOTH_ROWS}*")
+    return found
+
+
+def at_arguments(settings):
+    # channel B on at its nominal reference, which also keeps the B-off rows' values out of the run
+    return ["--at", "iref_b=0.5m"] + [item for name, value in settings for item in ("--at", f"{name}={value}")]
+
+
 def small_drive(out, label, settings):
-    # channel B on at its nominal reference, which also keeps the B-off row's value out of the run
-    extra = ["--at", "iref_b=0.5m"] + [item for name, value in settings for item in ("--at", f"{name}={value}")]
-    run = sim(CONFIG, ["dual_sp"], "tt", extra, out / label)
+    run = sim(CONFIG, ["dual_sp"], "tt", at_arguments(settings), out / label)
     folder = run.runs["dual_sp"]
     net = network(folder / "dual_sp.raw", ports=4)
     return {"command": run.command, "kind": run.kind, "values": figures(folder),
@@ -75,9 +90,7 @@ def spacing_record(out, record, plot_path):
               "|---|---|---|---|"]
     for spacing, value in zip(SPACINGS_UM, worst):
         strap_l, _ = dual_coupling.strap(spacing * 1e-6)
-        r = dual_coupling.substrate_resistance(spacing * 1e-6)
-        c = dual_coupling.substrate_capacitance(spacing * 1e-6)
-        z = abs(1 / (1 / r + 2j * np.pi * dual_coupling.F0 * c))
+        z = dual_coupling.substrate_impedance(spacing * 1e-6)
         lines.append(f"| {spacing} | {value:.2f} | {strap_l * 1e12:.1f} | {z:.0f} |")
     base = results["300um"]["values"]["xtalk_max_db"]
     lines += ["", f"at 300 um: {base:.2f} dB with every path; "
@@ -107,14 +120,12 @@ def spacing_record(out, record, plot_path):
 
 
 def saturated(out, corner, label, settings):
-    extra = ["--at", "iref_b=0.5m"] + [item for name, value in settings for item in ("--at", f"{name}={value}")]
-    run = sim(CONFIG, ["dual_sat"], corner, extra, out / f"{corner}_{label}")
+    run = sim(CONFIG, ["dual_sat"], corner, at_arguments(settings), out / f"{corner}_{label}")
     return {"command": run.command, "kind": run.kind, "rows": run.rows,
             "values": figures(run.runs["dual_sat"])}
 
 
-def both_corner(out, corner):
-    drive = DRIVES[corner]
+def both_corner(out, corner, drive):
     alone = saturated(out, corner, "alone", (("pavs_dbm", drive),))
     phase = alone["values"]["phase_b_worst_deg"]
     both = saturated(out, corner, "both",
@@ -123,8 +134,9 @@ def both_corner(out, corner):
 
 
 def both_record(out, record):
-    with ThreadPoolExecutor(max_workers=len(DRIVES)) as pool:
-        futures = {corner: pool.submit(both_corner, out, corner) for corner in DRIVES}
+    found = drives()
+    with ThreadPoolExecutor(max_workers=len(found)) as pool:
+        futures = {corner: pool.submit(both_corner, out, corner, drive) for corner, drive in found.items()}
         results = {corner: future.result() for corner, future in futures.items()}
     rground = dual_coupling.ground_lead()[1]
     rstrap = dual_coupling.strap(dual_coupling.SPACING)[1]

@@ -144,7 +144,7 @@ lists them.
 |---|---|
 | `make typ` | builds the netlists from xschem and runs the sp and drive testbenches at tt in ngspice on the schematic, printing S21 over the band and the drive sweep's figures |
 | `make pydeps` | installs the Python packages of `pyproject.toml` that are missing |
-| `make test` | the test command: pytest on the Python product code, then `signoff run` on each configuration in `signoff/`, with a quarter more testbench runs than cores |
+| `make test` | the test command: pytest on the Python product code, then `signoff run` on each configuration in `signoff/` (the fragments in `signoff/common/` are included by them, never run alone), with a quarter more testbench runs than cores |
 | `make loadpull FINGERS=6` | load-pull of the output stage at 60 GHz over a Smith-chart grid at tt, slow_hot and fast_cold |
 | `make layout` | draws the pre-driver, driver and output stage with Magic into `build/layout/`; `make layout-png` redraws `doc/*_layout.png` |
 | `make pex` | extracts the drawn cells to `build/extracted/` through `signoff extract` |
