@@ -64,7 +64,7 @@ Operating conditions
    * - reference current IREF
      - 0.5 mA, from a source with at least 2.1 V of compliance
    * - source and load
-     - 50 ohm
+     - 50 ohm, at RFIN and RFOUT with no pad capacitance. No row covers an RF pad's capacitance.
 
 IREF enters the 2 VBE node of the bias cell, which sits above VCC at the cold corners (the 2 VBE node
 voltage in the testbench figures below). The reference must therefore come from a source that is fed from the

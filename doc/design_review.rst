@@ -380,6 +380,12 @@ another run.
      - The margin judged where S21 is at least 0 dB; the locked row keeps 0.1 to 120 GHz.
      - RV-15's rows.
      - Met with RV-15.
+   * - RV-28
+     - minor
+     - RFIN and RFOUT read as pads, though every row is judged without pad capacitance.
+     - Condition stated; the README names RF ports.
+     - Datasheet, operating conditions.
+     - Stated; no row covers an RF pad's capacitance.
 
 Review of the modes
 -------------------

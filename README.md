@@ -24,7 +24,7 @@ and every locked row is judged on their extracted netlists. IREF enters the bias
 at 1.4 to 1.7 V, so it must come from a source with at least 2.1 V of compliance (the SoC's 3.3 V I/O rail).
 
 Two channels share one die in `vband_pa_dual` (`spice/vband_pa_dual.spice`), each a whole vband_pa with its
-own pads, supply lead, reference and bias cell:
+own RF ports, supply lead, reference and bias cell:
 
 ```
          SUPPLY_A (0.5 nH + 0.5 ohm)                      SUPPLY_B (0.5 nH + 0.5 ohm)
