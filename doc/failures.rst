@@ -570,3 +570,13 @@ capacitance in series (47 fF) at 64 and 50 GHz, in the band, and the ground loop
 lengthened.
 Fix: five strap bars on a 200 um pitch (49 pH at 300 um, 78 pH at 400 um) put that resonance at 105 and 83 GHz;
 the crosstalk is -57.9, -60.5, -61.6 and -61.9 dB (make dual-spacing, tt).
+
+Drive runs past signoff's 30 minutes on a slower machine
+--------------------------------------------------------
+Symptom: CI's run of 30b3288 ended its vband_pa spec check in ERROR after 2077 s: the drive runs at 60 GHz at
+slow_cold and fast_cold had not finished after 30 minutes, and the other four took 1556 to 1785 s.
+Cause: the machine was slower than those of the earlier CI runs (pytest 130 s against 46 to 55 s; the drive
+sweep at tt alone, on the schematic, 935 s against 786 s extracted), and ten runs shared eight cores, so the
+sweeps of 700 to 900 CPU s left no margin under the bench's default time-out.
+Fix: the drive bench is given 60 minutes (minutes = 60 in signoff/vband_pa.toml), as the model bench already
+was; no row, deck or drive step changed.
