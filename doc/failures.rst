@@ -575,8 +575,9 @@ Drive runs past signoff's 30 minutes on a slower machine
 --------------------------------------------------------
 Symptom: CI's run of 30b3288 ended its vband_pa spec check in ERROR after 2077 s: the drive runs at 60 GHz at
 slow_cold and fast_cold had not finished after 30 minutes, and the other four took 1556 to 1785 s.
-Cause: the machine was slower than those of the earlier CI runs (pytest 130 s against 46 to 55 s; the drive
-sweep at tt alone, on the schematic, 935 s against 786 s extracted), and ten runs shared eight cores, so the
-sweeps of 700 to 900 CPU s left no margin under the bench's default time-out.
+Cause: the machine was slower than those of the earlier CI runs (pytest 130 s against 46 to 55 s; signoff sim
+of the drive bench at tt with no other simulation running, 935 s against 786 s in CI's run of 0e2a207), and
+ten runs shared eight cores, so drive runs of 698 to 895 s there left no margin under the bench's default
+time-out.
 Fix: the drive bench is given 60 minutes (minutes = 60 in signoff/vband_pa.toml), as the model bench already
 was; no row, deck or drive step changed.
